@@ -1,0 +1,24 @@
+cycle mean at 10 mvpeak, 100 khz
+.include ip/trim_code.spice
+.include ip/rectifier.spice
+.include benches/coil.spice
+.include benches/fixture.spice
+
+vamp amp 0 dc 0.01
+bdrive drive sg v = v(amp)*sin(2*3.14159265*100k*time)
+xcoil drive in coil
+
+ven ens 0 {vdd}
+ren ens en 1k
+xdut vdd 0 sg in en trim3 trim2 trim1 trim0 outp outn rectifier
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+save v(in) v(sg) v(outp) v(outn) v(amp)
+tran 5n 85u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata small.txt v(in) v(sg) v(outp) v(outn) v(amp)
+.endc
+.end

@@ -1,0 +1,98 @@
+* beta-multiplier bias with start-up, power-down and vref
+
+.subckt bias vdd vss sg en vbn vbp vref
+* enable inverter
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* core, 5 uA per branch
+* unit devices match the user mirrors, w=2 l=2 and w=4 l=2 at 1 uA
+xm1_1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1_2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1_3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1_4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1_5 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* m2 is four units wide
+xm2_1 vbl vbn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2_2 vbl vbn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2_3 vbl vbn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2_4 vbl vbn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2_5 vbl vbn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3_1 vbn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_2 vbn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_3 vbn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_4 vbn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3_5 vbn vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_1 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_2 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_3 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_4 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4_5 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* degeneration, 5 units
+xrs1 ns rs1 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrs4 rs3 rs4 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrs5 rs4 vss vss sky130_fd_pr__res_high_po_1p41 l=10.4
+
+* vbp line, 5 uA kept off the loop
+xm5_1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5_2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5_3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5_4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5_5 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6_1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6_2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6_3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6_4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6_5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up
+xmip start vbn vbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmu start vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxn x start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxp x start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmyn y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsa vbl y sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsb sp en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmse vbp y sq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsf sq en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsc vbn x sn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsd sn enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* power-down
+xpdn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdl vbl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vref, 2 units through 19 resistor units
+xmv_1 vref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv_2 vref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrv1 sg rv1 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv2 rv1 rv2 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv3 rv2 rv3 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv4 rv3 rv4 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv5 rv4 rv5 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv6 rv5 rv6 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv7 rv6 rv7 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv8 rv7 rv8 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv9 rv8 rv9 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv10 rv9 rv10 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv11 rv10 rv11 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv12 rv11 rv12 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv13 rv12 rv13 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv14 rv13 rv14 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv15 rv14 rv15 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv16 rv15 rv16 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv17 rv16 rv17 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv18 rv17 rv18 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv19 rv18 vref vss sky130_fd_pr__res_high_po_1p41 l=10.4
+
+* wire estimates
+cwvbn vbn vss 20f
+cwvbp vbp vss 20f
+cwvbl vbl vss 5f
+cwvref vref vss 10f
+cwstart start vss 2f
+.ends bias

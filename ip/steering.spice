@@ -1,0 +1,43 @@
+* steering diodes and vst driver of the rectifier
+
+.subckt vst_driver vdd vss enb vbn vbp y x
+* tail, 4 uA
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, lvt for headroom at 0.8 V
+xm1 a y tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 d2 x tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mirror load
+xm3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 a d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* class-a output, 20 uA pull-up against up to 15 uA either way
+xmsrc x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmn x a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* compensation
+xcc x a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* power-down
+xsa a enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wire estimates
+cwa a vss 5f
+cwx x vss 20f
+.ends vst_driver
+
+.subckt steering vdd vss en vbn vbp vref z1 z2 x3 x4
+* enable inverter
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xdrv vdd vss enb vbn vbp vref vst vst_driver
+
+* diodes, drain and gate on the cathode for pfet, on the anode for nfet
+* pfet wells on their cathodes, so the conducting diode gets forward body bias and the off one none
+* l=1 on the pfets, since at l=0.35 the off diode leaks 0.5 ua at 85 c
+xd1 x3 x3 z1 x3 sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xd2 vst vst z1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xd3 x4 x4 z2 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xd4 vst vst z2 vst sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* wire estimates
+cwz1 z1 vss 10f
+cwz2 z2 vss 10f
+cwst vst vss 20f
+.ends steering
