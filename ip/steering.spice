@@ -1,19 +1,19 @@
 * steering diodes and vst driver of the rectifier
 
-.subckt vst_driver vdd vss enb vbn vbp y x
+.subckt vst_driver vdd vss enb vbn vbp y fb x
 * tail, 4 uA
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * input pair, lvt for headroom at 0.8 V
 xm1 a y tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2 d2 x tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 d2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mirror load
 xm3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 a d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* class-a output, 20 uA pull-up against up to 15 uA either way
-xmsrc x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* class-a output, 30 uA pull-up against up to 17 ua either way
+xmsrc x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xmn x a vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * compensation
-xcc x a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc x a sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * power-down
 xsa a enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wire estimates
@@ -26,7 +26,7 @@ cwx x vss 20f
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-xdrv vdd vss enb vbn vbp vref vst vst_driver
+xdrv vdd vss enb vbn vbp vref vst vst vst_driver
 
 * diodes, drain and gate on the cathode for pfet, on the anode for nfet
 * pfet wells on their cathodes, so the conducting diode gets forward body bias and the off one none
