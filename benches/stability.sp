@@ -5,7 +5,9 @@ loop gain of the conveyors, opened at the inverting gate
 vdd vdd 0 {vdd}
 vsgsrc sgsrc 0 {vsg}
 rsg sgsrc sg 10
-vy y sg dc {vin}
+* y from the source side of rsg: the x current through rsg would otherwise close a second
+* loop into y and flip the sign of the measured return ratio at low frequency
+vy y sgsrc dc {vin}
 ven en 0 {vdd}
 venb enb 0 0
 vtrim3 trim3 0 {vdd}
@@ -53,7 +55,7 @@ set wr_vecnames
 foreach level 0 0.15 -0.15
   alterparam vin = $level
   reset
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let t_input = -v(x1)/v(fb1)
   let t_vst = -v(vst)/v(fbst)
   wrdata input_{$level}.txt t_input
