@@ -1,6 +1,8 @@
 loop gain of the conveyors, opened at the inverting gate
 .include ip/rectifier.spice
 .param vin = 0
+* the current that the same input carries through each output conveyor, 1 na at idle
+.param iload = {abs(vin)/10k + 1n}
 
 vdd vdd 0 {vdd}
 vsgsrc sgsrc 0 {vsg}
@@ -16,6 +18,15 @@ xbias vdd 0 sg en vbn vbp vref bias
 
 * an idle macro beside the loops brings in every block
 xmacro vdd 0 sg sg en trim3 trim0 trim0 trim0 outpm outnm rectifier
+
+* input port driven by a test current, biased through a choke at the same levels
+* 1 na, so that it does not disturb the loops below through sg
+vport portb sgsrc dc {vin}
+lport portb port 1g
+iport 0 port dc 0 ac 1n
+xport vdd 0 sg port en trim3 trim0 trim0 trim0 outpp outnp rectifier
+cloadpp outpp 0 2p
+cloadnp outnp 0 2p
 
 * input conveyor open at fb, with its resistor and the real steering and output stages
 xccii1 vdd 0 en enb vbn vbp y fb1 x1 z1 ccii_ab
@@ -49,17 +60,65 @@ lbreakst vst fbst 1g
 cinjectst fbst injectst 1
 vinjectst injectst 0 dc 0 ac 1
 
+* output conveyors open at fb, each with the x load that it has in the macro
+* ccii3 sinks the current that d1 brings from a diode node
+xs3 vdd 0 en enb vbn vbp vref xs3 fbs3 ds3 zs3 conveyor_sink
+lbreaks3 xs3 fbs3 1g
+cinjects3 fbs3 injects3 1
+vinjects3 injects3 0 dc 0 ac 1
+is3 vdd ns3 dc {iload}
+xd1 xs3 xs3 ns3 xs3 sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+cns3 ns3 0 100f
+cxs3 xs3 0 20f
+xrs3 zs3 sg s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s3t6 s3t7 s3t8 s3t9 s3t10 s3t11 s3t12 s3t13 s3t14 0 tap_string
+* ccii4 sources the current that d3 takes to a diode node
+xs4 vdd 0 en enb vbn vbp vref xs4 fbs4 ds4 zs4 conveyor_source
+lbreaks4 xs4 fbs4 1g
+cinjects4 fbs4 injects4 1
+vinjects4 injects4 0 dc 0 ac 1
+is4 ns4 0 dc {iload}
+xd3 xs4 xs4 ns4 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+cns4 ns4 0 100f
+cxs4 xs4 0 20f
+xrs4 zs4 sg s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s4t6 s4t7 s4t8 s4t9 s4t10 s4t11 s4t12 s4t13 s4t14 0 tap_string
+* turning conveyor of ccii3's z-, fed by its copy device and cancel stack
+xt3 vdd 0 en enb vbn vbp vref xt3 fbt3 dt3 zt3 conveyor_source
+lbreakt3 xt3 fbt3 1g
+cinjectt3 fbt3 injectt3 1
+vinjectt3 injectt3 0 dc 0 ac 1
+it3 xt3 0 dc {iload}
+xct3 xt3 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrt3 zt3 sg t3t0 t3t1 t3t2 t3t3 t3t4 t3t5 t3t6 t3t7 t3t8 t3t9 t3t10 t3t11 t3t12 t3t13 t3t14 0 tap_string
+* turning conveyor of ccii4's z-
+xt4 vdd 0 en enb vbn vbp vref xt4 fbt4 dt4 zt4 conveyor_sink
+lbreakt4 xt4 fbt4 1g
+cinjectt4 fbt4 injectt4 1
+vinjectt4 injectt4 0 dc 0 ac 1
+it4 vdd xt4 dc {iload}
+xct4 xt4 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrt4 zt4 sg t4t0 t4t1 t4t2 t4t3 t4t4 t4t5 t4t6 t4t7 t4t8 t4t9 t4t10 t4t11 t4t12 t4t13 t4t14 0 tap_string
+
 .control
 set wr_singlescale
 set wr_vecnames
 foreach level 0 0.15 -0.15
   alterparam vin = $level
   reset
-  ac dec 20 1 1g
+  ac dec 40 1 1g
   let t_input = -v(x1)/v(fb1)
   let t_vst = -v(vst)/v(fbst)
   wrdata input_{$level}.txt t_input
   wrdata vst_{$level}.txt t_vst
+  let z_port = v(port)/1n
+  wrdata port_{$level}.txt z_port
+  let t_sink = -v(xs3)/v(fbs3)
+  let t_source = -v(xs4)/v(fbs4)
+  let t_turn_source = -v(xt3)/v(fbt3)
+  let t_turn_sink = -v(xt4)/v(fbt4)
+  wrdata sink_{$level}.txt t_sink
+  wrdata source_{$level}.txt t_source
+  wrdata turn_source_{$level}.txt t_turn_source
+  wrdata turn_sink_{$level}.txt t_turn_sink
 end
 .endc
 .end

@@ -72,8 +72,18 @@ cwz z vss 10f
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-xccii1 vdd vss en enb vbn vbp in x1 x1 z1 ccii_ab
-xccii2 vdd vss en enb vbn vbp in x2 x2 z2 ccii_ab
+* gate stopper and shunt, 10 kohm and 0.5 pf
+* the followers' bootstrapped gates give the input a negative real part, so the coil's 100 uh
+* rang with them (77 mhz after wake-up without either part, 21 deg of margin at 9 mhz with the
+* resistor alone)
+xrya in ya vss sky130_fd_pr__res_high_po_5p73 l=43.07
+xryb ya yb vss sky130_fd_pr__res_high_po_5p73 l=43.07
+xryc yb yc vss sky130_fd_pr__res_high_po_5p73 l=43.07
+xryd yc y vss sky130_fd_pr__res_high_po_5p73 l=43.07
+xcy y sg sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+xccii1 vdd vss en enb vbn vbp y x1 x1 z1 ccii_ab
+xccii2 vdd vss en enb vbn vbp y x2 x2 z2 ccii_ab
 
 * r1 and r2, 4 x 2.5 kohm
 xr1a x1 r1a vss sky130_fd_pr__res_high_po_5p73 l=43.07

@@ -44,18 +44,12 @@ def gain_faults(means, expected):
     return faults
 
 
-def measure(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.wakeup")
-    parser.add_argument("--file", required=True)
-    parser.add_argument("--duts", type=int, required=True)
-    args = parser.parse_args(argv)
-    if args.duts < 1:
-        raise MeasurementError("--duts must be at least 1")
-
+def wake_times(path, duts):
+    """Wake-up time of each dut of one record, by its number, and what kept the others from one."""
     names = ["v(in)", "v(sg)", "v(outp_ref)", "v(outn_ref)"]
-    for k in range(1, args.duts + 1):
+    for k in range(1, duts + 1):
         names += [f"v(en_{k})", f"v(outp_{k})", f"v(outn_{k})"]
-    _, t, columns = load(args.file, names)
+    _, t, columns = load(path, names)
     sg = columns["v(sg)"]
     carrier = columns["v(in)"] - sg
     end = t[-1]
@@ -77,7 +71,7 @@ def measure(argv):
     crossings = rising_crossings(t, carrier, band=CARRIER_BAND)
     times = {}
     faults = []
-    for k in range(1, args.duts + 1):
+    for k in range(1, duts + 1):
         enable = columns[f"v(en_{k})"]
         outp = columns[f"v(outp_{k})"]
         outn = columns[f"v(outn_{k})"]
@@ -117,6 +111,25 @@ def measure(argv):
             continue
         times[k] = settle - edge
 
+    return times, faults
+
+
+def measure(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.wakeup")
+    parser.add_argument("--file", action="append", required=True,
+                        help="a record of the reference and its duts; repeat for more records")
+    parser.add_argument("--duts", type=int, required=True, help="duts in each record")
+    args = parser.parse_args(argv)
+    if args.duts < 1:
+        raise MeasurementError("--duts must be at least 1")
+
+    # duts are numbered on through the records, in the order of --file
+    times, faults = {}, []
+    for index, path in enumerate(args.file):
+        first = index * args.duts
+        file_times, file_faults = wake_times(path, args.duts)
+        times.update({first + k: value for k, value in file_times.items()})
+        faults += [f"{path}: {fault}" if len(args.file) > 1 else fault for fault in file_faults]
     if faults:
         raise MeasurementError("\n".join(faults))
     worst = max(times, key=times.get)

@@ -68,3 +68,41 @@ def test_loop_without_a_crossover_fails(tmp_path, capsys, options, message):
     code, values, error = run(capsys, "--group", f"pm_input_deg={good},{bad}")
     assert code != 0 and values == {}
     assert message in error
+
+
+def port(path, p2, resistance=1003.14, inductance=100e-6):
+    # an input whose admittance times the source impedance is the second-order return ratio
+    frequency = np.logspace(1, 9, 401)
+    s = 2j * math.pi * frequency
+    ratio = DC_GAIN / ((1 + s / P1) * (1 + s / p2))
+    return write(path, frequency, (resistance + s * inductance) / ratio, name="z_port")
+
+
+def test_port_margin(tmp_path, capsys):
+    p2 = 2 * math.pi * 1e6
+    path = port(tmp_path / "port.txt", p2)
+    code, values, _ = run(capsys, "--port", f"m={path}", "--coil", "1003.14", "100e-6")
+    assert code == 0
+    assert float(values["m"]) == pytest.approx(analytic_margin(p2), abs=0.5)
+
+
+def test_port_takes_the_worst_file_in_either_order(tmp_path, capsys):
+    good = port(tmp_path / "good.txt", 2 * math.pi * 3e6)
+    bad = port(tmp_path / "bad.txt", 2 * math.pi * 0.3e6)
+    expected = analytic_margin(2 * math.pi * 0.3e6)
+    for files in (f"{good},{bad}", f"{bad},{good}"):
+        code, values, _ = run(capsys, "--port", f"m={files}", "--coil", "1003.14", "100e-6")
+        assert code == 0 and float(values["m"]) == pytest.approx(expected, abs=0.5)
+
+
+def test_port_without_crossing_fails(tmp_path, capsys):
+    frequency = np.logspace(1, 9, 401)
+    path = write(tmp_path / "port.txt", frequency, 1e12 + 0j * frequency, name="z_port")
+    code, values, error = run(capsys, "--port", f"m={path}", "--coil", "1003.14", "100e-6")
+    assert code != 0 and values == {} and "never crosses" in error
+
+
+def test_port_needs_the_coil(tmp_path, capsys):
+    path = port(tmp_path / "port.txt", 2 * math.pi * 1e6)
+    code, values, error = run(capsys, "--port", f"m={path}")
+    assert code != 0 and values == {} and "--coil" in error
