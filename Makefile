@@ -9,9 +9,12 @@ all: demo
 # typical-corner demonstration: a 100 khz carrier stepped through several amplitudes
 demo: doc/demo.png
 
+PDK_ROOT ?= /opt/pdk
+
 doc/demo.png: benches/demo.sp ip/*.spice benches/coil.spice benches/fixture.spice measure/demo.py
 	mkdir -p build/demo
-	cd build/demo && ngspice -b ../../benches/demo.sp > ngspice.log
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/demo/models.spice
+	ngspice -b benches/demo.sp > build/demo/ngspice.log
 	$(PYTHON) -m measure.demo --file build/demo/demo.txt --png $@
 
 # the code of the trim search at tt, 27 c, 1.8 v on the nominal netlist, into ip/trim_code.spice

@@ -49,9 +49,10 @@ set wr_singlescale
 set wr_vecnames
 
 * the drain voltage of each z copy, the input pair drains and tails, vst and vref
+* the output copies' drains lie under their cascodes
 save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
-+ v(xdut.x3) v(xdut.x4) v(xdut.xoutput.top5) v(xdut.xoutput.top6)
-+ v(xdut.xoutput.hold3) v(xdut.xoutput.hold4)
++ v(xdut.x3) v(xdut.x4) v(xdut.xoutput.xccii3.lowz) v(xdut.xoutput.xturn4.lowz) v(xdut.xoutput.low3)
++ v(xdut.xoutput.xccii4.highz) v(xdut.xoutput.xturn3.highz) v(xdut.xoutput.high4)
 + v(xdut.xinput.xccii1.tail) v(xdut.xinput.xccii1.d1) v(xdut.xinput.xccii1.d2)
 + v(xdut.xinput.xccii2.tail) v(xdut.xinput.xccii2.d1) v(xdut.xinput.xccii2.d2)
 + v(xdut.xsteer.xdrv.tail)
@@ -68,8 +69,8 @@ save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
 + v(ri1) v(zi1) i(vzi1) v(ri2) v(zi2) i(vzi2) v(ro1) v(zo1) i(vzo1) v(ro2) v(zo2) i(vzo2) v(tap) v(ytap)
 tran 5n 35u 0 10n
 wrdata headroom.txt v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
-+ v(xdut.x3) v(xdut.x4) v(xdut.xoutput.top5) v(xdut.xoutput.top6)
-+ v(xdut.xoutput.hold3) v(xdut.xoutput.hold4)
++ v(xdut.x3) v(xdut.x4) v(xdut.xoutput.xccii3.lowz) v(xdut.xoutput.xturn4.lowz) v(xdut.xoutput.low3)
++ v(xdut.xoutput.xccii4.highz) v(xdut.xoutput.xturn3.highz) v(xdut.xoutput.high4)
 + v(xdut.xinput.xccii1.tail) v(xdut.xinput.xccii1.d1) v(xdut.xinput.xccii1.d2)
 + v(xdut.xinput.xccii2.tail) v(xdut.xinput.xccii2.d1) v(xdut.xinput.xccii2.d2)
 + v(xdut.xsteer.xdrv.tail)

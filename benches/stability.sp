@@ -20,11 +20,12 @@ xbias vdd 0 sg en vbn vbp vref bias
 xmacro vdd 0 sg sg en trim3 trim0 trim0 trim0 outpm outnm rectifier
 
 * input port driven by a test current, biased through a choke at the same levels
-* 1 na, so that it does not disturb the loops below through sg
+* its own 10 ohm to sg keeps the loops' injections below out of its impedance
+rsgport sgsrc sgport 10
 vport portb sgsrc dc {vin}
 lport portb port 1g
 iport 0 port dc 0 ac 1n
-xport vdd 0 sg port en trim3 trim0 trim0 trim0 outpp outnp rectifier
+xport vdd 0 sgport port en trim3 trim0 trim0 trim0 outpp outnp rectifier
 cloadpp outpp 0 2p
 cloadnp outnp 0 2p
 

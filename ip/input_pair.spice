@@ -9,23 +9,32 @@ xm2 d2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 * mirrors into a and out of b, low-voltage cascoded for first-stage gain
 * without the cascodes the gain to a and b is about 70, and the 0.3 v swing of a from idle to
 * 15 ua left a 5 mv follower error in the sourcing half only
-xm3a e2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm3c d2 vcasp e2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm4a e4 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm4c a vcasp e4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm3b e1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm3d d1 vcasp e1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm4b e3 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm4d d5 vcasp e3 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* a idles only 0.25 v under vdd at ff_hot, so the pfet mirrors run near weak inversion
+* l=0.5 on the lower devices keeps the mirror poles clear of the 9 mhz crossover; at w=48 l=1
+* they took the input loop to 39 deg at ff_hot
+xm3a e2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm3c d2 vcasp e2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm4a e4 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm4c a vcasp e4 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm3b e1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm3d d1 vcasp e1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm4b e3 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm4d f vcasp e3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* xm4e holds xm4d at the idle level of a, so that both pfet mirrors copy alike however short of
+* drain voltage xm4c runs; with xm4d at about 1.2 v it was 5 % apart from xm4c at ff_hot
+xm4e d5 vcp f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ denser than xpd2, as a idles above n1
 xm5 e5 d5 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm5c d5 vcasn e5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6 e6 d5 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6c b vcasn e6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cascode gates, 1 ua each
-* strong-inversion diodes, so that the mirror devices keep about 0.2 v of drain voltage
-xmcasp vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcaspi vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode gates
+* vcasp follows a over corners: xpc1 copies xmp, and xpc2 at about a thirtieth of the cascodes'
+* current density leaves xm4c about 0.12 v of drain voltage at idle at ff_hot
+xpc1 nc nc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpc2 vcasp vcasp nc vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmcaspi vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.25 ua
+* strong-inversion diode, 1 ua, so that xm5 and xm6 keep about 0.2 v of drain voltage
 xmcasn vcasn vcasn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcasni vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -72,15 +81,15 @@ cwz z vss 10f
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* gate stopper and shunt, 10 kohm and 0.5 pf
-* the followers' bootstrapped gates give the input a negative real part, so the coil's 100 uh
-* rang with them (77 mhz after wake-up without either part, 21 deg of margin at 9 mhz with the
-* resistor alone)
+* gate stopper and shunt, 10 kohm and 1 pf
+* the followers bootstrap their gates, so the input has a negative real part, and the coil's
+* 100 uh rang with the gate capacitance at 77 mhz after an enable edge. with 0.5 pf the loop that
+* the coil closes through the input kept only 42 deg at tt.
 xrya in ya vss sky130_fd_pr__res_high_po_5p73 l=43.07
 xryb ya yb vss sky130_fd_pr__res_high_po_5p73 l=43.07
 xryc yb yc vss sky130_fd_pr__res_high_po_5p73 l=43.07
 xryd yc y vss sky130_fd_pr__res_high_po_5p73 l=43.07
-xcy y sg sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcy y sg sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 xccii1 vdd vss en enb vbn vbp y x1 x1 z1 ccii_ab
 xccii2 vdd vss en enb vbn vbp y x2 x2 z2 ccii_ab

@@ -10,13 +10,17 @@ xin2 drive vref tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xload1 load load vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload2 drive load vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* quiescent source, 1 uA, stacked for output resistance
+* quiescent source, about 2.4 uA, stacked for output resistance
 xquiet1 quiet vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xquiet2 x vbp quiet vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* output and z copy
-xout x drive vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopy z drive vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output and z copy, cascoded on vref
+* z idles at sg, 0.1 V above x, where the bare copy sank 20 nA more than xout. The cascodes
+* hold both drains at the same voltage wherever z is.
+xout lowx drive vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoutcascode x vref lowx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy lowz drive vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopycascode z vref lowz vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * quiescent cancel, same stack
 xcancel1 cancel vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcancel2 z vbp cancel vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -40,17 +44,28 @@ xin2 drive vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 xload1 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload2 drive load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* quiescent sink, 1 uA, stacked for output resistance
-xquiet1 quiet vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xquiet2 x vbn quiet vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* quiescent sink, cascoded on vref
+* with both gates on vbn the cancel stack at z sank 17 nA more than this one at x.
+* xquiet1 keeps the gate area that the old stack put on vbn. With a quarter of it the
+* stability bench gave the input port 62 deg at tt in place of 73.
+xquiet1 quiet vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xquiet2 x vref quiet vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output and z copy
+* cascode gate, one lvt diode below vdd
+* vref as the gate left xout 0.16 V at idle at ss_cold. This gate follows vdd and the lvt
+* threshold.
+xbiassink cascode vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasdiode cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output and z copy, cascoded as in conveyor_sink
 * lvt because pfet_01v8 needs 1.3 V of gate drive at ss_cold
-xout x drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcopy z drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout highx drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoutcascode x cascode highx vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcopy highz drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopycascode z cascode highz vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * quiescent cancel, same stack
-xcancel1 cancel vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcancel2 z vbn cancel vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcancel1 cancel vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcancel2 z vref cancel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller with nulling resistor
 xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -134,7 +149,9 @@ xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xccii3 vdd vss en enb vbn vbp vref x3 x3 drive3 top6 conveyor_sink
 * z- of ccii3 is a copy into a sourcing conveyor held at vref, so that the copy sees the
 * master's drain voltage and both halves reach the r5 string through identical sourcing copies
-xcopy3 hold3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascoded as in the conveyors
+xcopy3 low3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode3 hold3 vref low3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcancel3a cancel3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcancel3b hold3 vbp cancel3 vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xturn3 vdd vss en enb vbn vbp vref hold3 hold3 turn3 top5 conveyor_source
@@ -142,9 +159,12 @@ xturn3 vdd vss en enb vbn vbp vref hold3 hold3 turn3 top5 conveyor_source
 * ccii4 sources i4, z+ to the r5 string
 xccii4 vdd vss en enb vbn vbp vref x4 x4 drive4 top5 conveyor_source
 * z- of ccii4, mirrored the same way into a sinking conveyor
-xcopy4 hold4 drive4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcancel4a cancel4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcancel4b hold4 vbn cancel4 vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcopy4 high4 drive4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcascode4 hold4 cascode4 high4 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbiassink4 cascode4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasdiode4 cascode4 cascode4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcancel4a cancel4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcancel4b hold4 vref cancel4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xturn4 vdd vss en enb vbn vbp vref hold4 hold4 turn4 top6 conveyor_sink
 
 * r5 and r6 with tap trees

@@ -17,8 +17,10 @@ CYCLE = (15e-6, 35e-6)
 Z_DEVICES = {
     "z_in_n_mv": ("zi1", False, ["v(xdut.z1)", "v(xdut.z2)"]),
     "z_in_p_mv": ("zi2", True, ["v(xdut.z1)", "v(xdut.z2)"]),
-    "z_out_n_mv": ("zo1", False, ["v(xdut.xoutput.top6)", "v(xdut.xoutput.hold3)"]),
-    "z_out_p_mv": ("zo2", True, ["v(xdut.xoutput.top5)", "v(xdut.xoutput.hold4)"]),
+    "z_out_n_mv": ("zo1", False, ["v(xdut.xoutput.xccii3.lowz)", "v(xdut.xoutput.xturn4.lowz)",
+                                  "v(xdut.xoutput.low3)"]),
+    "z_out_p_mv": ("zo2", True, ["v(xdut.xoutput.xccii4.highz)", "v(xdut.xoutput.xturn3.highz)",
+                                 "v(xdut.xoutput.high4)"]),
 }
 N_TAILS = ["v(xdut.xinput.xccii1.tail)", "v(xdut.xinput.xccii2.tail)", "v(xdut.xsteer.xdrv.tail)",
            "v(xdut.xoutput.xccii4.tail)", "v(xdut.xoutput.xturn3.tail)"]

@@ -70,3 +70,24 @@ def test_low_reference_fails(tmp_path, capsys):
     code, values, error = run(capsys, path, 1)
     assert code != 0 and values == {}
     assert error.startswith("error: reference")
+
+
+@pytest.mark.parametrize("taus, worst", [((0.3e-6, 0.5e-6), 2), ((0.5e-6, 0.3e-6), 1)])
+def test_worst_over_records_in_either_order(tmp_path, capsys, taus, worst):
+    first = record(tmp_path / "first.txt", [(23.3e-6, taus[0], "settles")])
+    second = record(tmp_path / "second.txt", [(25.8e-6, taus[1], "settles")])
+    code = wakeup.main(["--file", str(first), "--file", str(second), "--duts", "1"])
+    output = capsys.readouterr()
+    values = dict(line.split(" = ") for line in output.out.splitlines())
+    assert code == 0
+    assert float(values["time_us"]) == pytest.approx(0.5 * math.log(50), abs=0.01)
+    assert values["phase_worst"] == str(worst)
+
+
+def test_record_whose_dut_never_wakes_fails_the_whole(tmp_path, capsys):
+    first = record(tmp_path / "first.txt", [(23.3e-6, 0.3e-6, "settles")])
+    second = record(tmp_path / "second.txt", [(25.8e-6, 0.3e-6, "dead")])
+    code = wakeup.main(["--file", str(first), "--file", str(second), "--duts", "1"])
+    output = capsys.readouterr()
+    assert code != 0 and output.out == ""
+    assert "second.txt" in output.err

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by working concrete cases through it by hand at
+the worst corner. A second reading of the plan against the specification found six more cases.
+Each finding is listed with its failing case, its severity, the fix that the design carries, and
+the bench or test of this project that covers it. Nothing in the first review was simulated; the
+second review's cases were each run on the bench named in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With diodes returned to sg, z1 and z2 rise to about 1.6 V at ss_cold and the Z PFET
+       falls into triode at every positive peak.
+     - critical
+     - Every diode end sits on one level, vst = vref = sg - 0.1 V, with x3 and x4 held there by
+       CCII3 and CCII4 and vst driven by its own amplifier. The PFET diodes' wells are on their
+       cathodes.
+     - headroom rows at every corner, gain_100k and fullwave at ss_cold
+   * - 2
+     - A PFET diode with its well on the anode conducts while off and loses a fifth of the
+       negative half at ff_hot.
+     - critical
+     - D1 and D4 have their wells on x3 and vst.
+     - fullwave and mean_10mv at ff_hot
+   * - 3
+     - Wide lvt PFET diodes leak about 0.6 nA per um at 85 C, which costs 1.1 mV of the 10 mV
+       mean.
+     - critical
+     - D1 and D4 are W/L 14 at L = 1 um (L = 0.35 um leaked 0.5 uA at 85 C).
+     - mean_10mv and fullwave at ff_hot, headroom_shunt
+   * - 4
+     - Class-A Z copies with 20 uA of quiescent current leave a dead zone of 0.13 to 0.36 uA.
+     - critical
+     - The input conveyors are class AB with Z copies idling near 0.5 uA, and the output
+       conveyors idle at 1 uA with the quiescent current cancelled at Z.
+     - mean_10mv at every corner, headroom_shunt
+   * - 5
+     - A start-up that turns off only once the loop conducts injects about 7 uA in power-down.
+     - critical
+     - The start-up is gated by en, and the powerdown bench prints the start-up branch current
+       of a lone bias block with en low.
+     - powerdown_current at ff_hot, startup
+   * - 6
+     - A macro that never wakes reads 0 us of wake-up, and a bias stuck at zero gives a start-up
+       ratio near 1.
+     - major
+     - The wake-up time is printed only when the settled cycle means of both outputs are within
+       5 % of the expected level with 20 us of record after the settling instant. The start-up
+       ratio is taken against an instance started at its operating point. Waveforms are read on
+       a 5 ns grid.
+     - wakeup and startup at every corner, tests of measure.wakeup
+   * - 7
+     - Regular-Vt transmission gates in the trim tree are nearly off at ss_cold.
+     - major
+     - The tree uses lvt transmission gates, and the selected path is held under 10 kOhm from
+       0.73 to 1.07 V.
+     - headroom_trim_path, gain_500k and wakeup at ss_cold
+   * - 8
+     - The input pairs of CCII1 and CCII2 leave saturation at the positive peak at ss_cold.
+     - major
+     - lvt first-stage loads, with the drain margin printed.
+     - headroom_input_drains, gain_500k at ss_cold
+   * - 9
+     - The sg pin current was understated (45 uA peak, not 30 uA).
+     - minor
+     - The discarding diodes return to vst, so sg carries only the returns of R1 and R2, and the
+       coil returns to the sg pin in every bench.
+     - gain rows
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A divider from sg to vss that makes vref keeps drawing current from sg in power-down,
+       which a figure of vdd current alone would not count.
+     - major
+     - idd_na is the vdd current plus any net current drawn from sg. The vref divider ends in
+       two NFET sinks on vbn, which en pulls to vss, so en cuts every static path from sg.
+     - powerdown_current at ff_hot
+   * - 2
+     - An output compared with itself 20 us later accepts a slow tail as settled.
+     - major
+     - Each woken macro is compared with a reference instance in the same deck, fed by its own
+       coil and enabled from its operating point, within 1 mV.
+     - wakeup at every corner
+   * - 3
+     - No bench reads outn's gain or steps the 16 trim codes, so a tap tree with its bits in
+       reverse order passes.
+     - major
+     - A static bench steps every code at either input sign and holds both outputs to
+       R (0.92 + 0.01 k). The gain error of outn is a row at every corner.
+     - trim_steps, gain_100k_outn
+   * - 4
+     - Wake-up measured at one unstated carrier phase can pass or fail by the choice of delay.
+     - major
+     - The enable edge is run at the rising zero crossing, the positive peak, the falling zero
+       crossing and the negative peak, and the longest time is printed.
+     - wakeup at every corner
+   * - 5
+     - A model with no enable, and with its pole after the absolute value, gives the same gain
+       error at every frequency and ignores power-down.
+     - major
+     - The model is not built yet. It must take en with an off state and a fitted wake-up
+       response, put its pole on vin ahead of the absolute value, and be compared with the
+       transistors at 500 kHz and over one enable cycle as well as at 100 kHz.
+     - listed as open in signoff/pending
+   * - 6
+     - halves_pct and gain_diff_pp have only an upper limit, so a signed figure passes a fault of
+       the other sign.
+     - major
+     - halves_pct is the magnitude of the difference of the half-period means, tested with
+       unequal halves in both orders. gain_diff_pp must be a magnitude too when the model is
+       built.
+     - tests of measure.gain, model (open)

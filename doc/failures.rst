@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each failure met while designing the macro is kept here with its cause and its fix. Figures are
+from single runs at the corner named, on the schematic.
+
+Output conveyor offset
+----------------------
+
+An early sinking output conveyor had an nfet input pair, so its mirror did not rest the output
+device's gate at the voltage that the output device needs, and the output offset reached 12 mV at
+tt. The conveyor now has a pfet pair over an nfet mirror of half the output device's density,
+which rests drive at the output device's gate voltage.
+
+Mirror offset from channel-length modulation
+--------------------------------------------
+
+The input conveyor's second mirror worked at a drain voltage unlike its diode's, which shifted x
+against y. A cascode on the stack level vcp first held it at the diode's drain voltage. The
+low-voltage cascodes described under the sourcing-half follower error replaced it.
+
+Leaking PFET diodes
+-------------------
+
+D1 and D4 at L = 0.35 um leaked 0.5 uA while off at ff_hot, which a diode node's Z copies cannot
+absorb. The diodes are now L = 1 um.
+
+Input conveyor loop near oscillation
+------------------------------------
+
+With uncompensated mirrors the input conveyor's loop had 11 deg of phase margin at tt. A Miller
+capacitor from x to b and smaller first-stage mirrors bring it to 47 deg.
+
+vst driver phase
+----------------
+
+A class-AB vst driver had a return ratio whose phase fell to -59 deg before unity gain. It was
+replaced by a class-A stage with a 30 uA pull-up and 0.8 pF of Miller capacitance.
+
+Sourcing-half follower error
+----------------------------
+
+With simple first-stage mirrors the input conveyors' first-stage gain was about 70. Node a swings
+0.3 V between idle and 15 uA, so the follower error reached 5 mV in the sourcing half alone and
+the two halves of the output differed by 8.7 % at tt. Low-voltage cascodes on all four mirrors
+bring the half-cycle balance to 0.8 %. Wider or longer output devices made it worse (9.5 %), and
+longer mirrors alone reached 4.3 %.
+
+Stability bench with the wrong sign
+-----------------------------------
+
+The loop bench first drove y from the sg node itself. The x current through the 10 Ohm sg source
+then closed a second loop into y and flipped the sign of the measured return ratio at low
+frequency. y is now referred to the source side of the sg resistor.
+
+Input ringing with the coil
+---------------------------
+
+After an enable edge the input rang at 77 MHz with 0.44 V of amplitude and never stopped, while an
+instance enabled from its operating point stayed quiet. The followers bootstrap their input gates,
+so the input impedance has a negative real part, and the coil's 100 uH with the gate capacitance
+formed a tank that the wake-up transient kicked into a limit cycle. A 10 kOhm gate stopper ended
+the ringing but left 21 deg of margin at 9 MHz in the loop that the coil closes through the input,
+so a 0.5 pF shunt to sg was added behind the resistor. The margin is now a row of its own
+(stability_input_port), because the conveyor loop bench drives y from an ideal source and cannot
+see it.
+
+Slow wake-up bench
+------------------
+
+A deck with a reference and four woken instances sharing one 55 us record ran for over 20 minutes,
+because the instances that were ringing forced small time steps on all of them. Each phase now
+runs as its own transient with one reference and one woken instance, about 50 s each at tt.
