@@ -20,11 +20,10 @@ xbias vdd 0 sg en vbn vbp vref bias
 xmacro vdd 0 sg sg en trim3 trim0 trim0 trim0 outpm outnm rectifier
 
 * input port driven by a test current, biased through a choke at the same levels
-* its own 10 ohm to sg keeps the loops' injections below out of its impedance
 rsgport sgsrc sgport 10
 vport portb sgsrc dc {vin}
 lport portb port 1g
-iport 0 port dc 0 ac 1n
+iport 0 port dc 0 ac 1
 xport vdd 0 sgport port en trim3 trim0 trim0 trim0 outpp outnp rectifier
 cloadpp outpp 0 2p
 cloadnp outnp 0 2p
@@ -54,7 +53,11 @@ xr5a x5 r5a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5b r5a r5b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5c r5b r5c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5d r5c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
-xd4 vst vst z5 vst sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xd4 vst vgp z5 vst sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gate bias of the pfet diodes, as in the steering block
+xdb vgp vgp vst vst sky130_fd_pr__pfet_01v8_lvt w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
+xdbi vgp vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcgp vgp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver
 lbreakst vst fbst 1g
@@ -68,7 +71,7 @@ lbreaks3 xs3 fbs3 1g
 cinjects3 fbs3 injects3 1
 vinjects3 injects3 0 dc 0 ac 1
 is3 vdd ns3 dc {iload}
-xd1 xs3 xs3 ns3 xs3 sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xd1 xs3 vgp ns3 xs3 sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 cns3 ns3 0 100f
 cxs3 xs3 0 20f
 xrs3 zs3 sg s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s3t6 s3t7 s3t8 s3t9 s3t10 s3t11 s3t12 s3t13 s3t14 0 tap_string
@@ -102,24 +105,94 @@ xrt4 zt4 sg t4t0 t4t1 t4t2 t4t3 t4t4 t4t5 t4t6 t4t7 t4t8 t4t9 t4t10 t4t11 t4t12 
 .control
 set wr_singlescale
 set wr_vecnames
+* one injection at a time, because the loops share sg, vref and the bias lines
 foreach level 0 0.15 -0.15
   alterparam vin = $level
   reset
+
+  * input
+  alter @vinject1[acmag] = 1
+  alter @vinjectst[acmag] = 0
+  alter @vinjects3[acmag] = 0
+  alter @vinjects4[acmag] = 0
+  alter @vinjectt3[acmag] = 0
+  alter @vinjectt4[acmag] = 0
+  alter @iport[acmag] = 0
   ac dec 40 1 1g
   let t_input = -v(x1)/v(fb1)
-  let t_vst = -v(vst)/v(fbst)
   wrdata input_{$level}.txt t_input
+
+  * vst
+  alter @vinject1[acmag] = 0
+  alter @vinjectst[acmag] = 1
+  alter @vinjects3[acmag] = 0
+  alter @vinjects4[acmag] = 0
+  alter @vinjectt3[acmag] = 0
+  alter @vinjectt4[acmag] = 0
+  alter @iport[acmag] = 0
+  ac dec 40 1 1g
+  let t_vst = -v(vst)/v(fbst)
   wrdata vst_{$level}.txt t_vst
-  let z_port = v(port)/1n
-  wrdata port_{$level}.txt z_port
+
+  * sink
+  alter @vinject1[acmag] = 0
+  alter @vinjectst[acmag] = 0
+  alter @vinjects3[acmag] = 1
+  alter @vinjects4[acmag] = 0
+  alter @vinjectt3[acmag] = 0
+  alter @vinjectt4[acmag] = 0
+  alter @iport[acmag] = 0
+  ac dec 40 1 1g
   let t_sink = -v(xs3)/v(fbs3)
-  let t_source = -v(xs4)/v(fbs4)
-  let t_turn_source = -v(xt3)/v(fbt3)
-  let t_turn_sink = -v(xt4)/v(fbt4)
   wrdata sink_{$level}.txt t_sink
+
+  * source
+  alter @vinject1[acmag] = 0
+  alter @vinjectst[acmag] = 0
+  alter @vinjects3[acmag] = 0
+  alter @vinjects4[acmag] = 1
+  alter @vinjectt3[acmag] = 0
+  alter @vinjectt4[acmag] = 0
+  alter @iport[acmag] = 0
+  ac dec 40 1 1g
+  let t_source = -v(xs4)/v(fbs4)
   wrdata source_{$level}.txt t_source
+
+  * turn source
+  alter @vinject1[acmag] = 0
+  alter @vinjectst[acmag] = 0
+  alter @vinjects3[acmag] = 0
+  alter @vinjects4[acmag] = 0
+  alter @vinjectt3[acmag] = 1
+  alter @vinjectt4[acmag] = 0
+  alter @iport[acmag] = 0
+  ac dec 40 1 1g
+  let t_turn_source = -v(xt3)/v(fbt3)
   wrdata turn_source_{$level}.txt t_turn_source
+
+  * turn sink
+  alter @vinject1[acmag] = 0
+  alter @vinjectst[acmag] = 0
+  alter @vinjects3[acmag] = 0
+  alter @vinjects4[acmag] = 0
+  alter @vinjectt3[acmag] = 0
+  alter @vinjectt4[acmag] = 1
+  alter @iport[acmag] = 0
+  ac dec 40 1 1g
+  let t_turn_sink = -v(xt4)/v(fbt4)
   wrdata turn_sink_{$level}.txt t_turn_sink
+
+  * port
+  alter @vinject1[acmag] = 0
+  alter @vinjectst[acmag] = 0
+  alter @vinjects3[acmag] = 0
+  alter @vinjects4[acmag] = 0
+  alter @vinjectt3[acmag] = 0
+  alter @vinjectt4[acmag] = 0
+  alter @iport[acmag] = 1
+  ac dec 40 1 1g
+  let z_port = v(port)
+  wrdata port_{$level}.txt z_port
 end
 .endc
 .end

@@ -71,3 +71,37 @@ Slow wake-up bench
 A deck with a reference and four woken instances sharing one 55 us record ran for over 20 minutes,
 because the instances that were ringing forced small time steps on all of them. Each phase now
 runs as its own transient with one reference and one woken instance, about 50 s each at tt.
+
+Input conveyor unbalanced at ff_hot
+-----------------------------------
+
+At ff_hot node a idles only 0.25 V under vdd, because the wide lvt output devices need little gate
+drive at 0.9 uA. The cascode of the mirror into a fell into triode and that mirror copied about
+5 % low, while the mirror on the other side copied 1.4 % high, so x1 idled 3.5 mV above the input.
+The 0.35 uA that this puts into D1 gave a half-cycle balance of 16 %. The cascode gate now comes
+from a copy of the output device in series with a diode at a low current density, so vcasp follows
+a over corners, and a device on vcp holds the other mirror's output at the idle level of a. The
+balance at ff_hot is 1.7 %. Cascodes at L = 0.5 um gave 1.5 to 2.4 mV of offset at tt from their
+unequal drain voltages and were made L = 1 um. Mirror devices of W = 48 um, L = 1 um pulled the
+mirror poles down to 39.5 deg of input-loop margin at ff_hot. A pfet copy of the steering diode
+in the output device's drain, meant to match the Z copy's drain voltage, starved the output device
+at the positive peak at ss_cold and was removed.
+
+Output copies at the wrong drain voltage
+----------------------------------------
+
+The output conveyors' Z copies and quiescent cancel stacks sit at sg while their masters sit at
+vref, 0.1 V lower. Their finite output resistance left -71 nA at the top of the R5 string and
+-46 nA at R6 with no input, which put outp 0.76 mV low and made the 10 mV cycle mean 5.08 mV at
+tt. Master and copy are now cascoded alike and the upper devices of the stacks have their gates on
+vref, which leaves about 3 nA. The pfet cascodes took their gate from vref at first, which left the
+output device only 0.16 V at idle at ss_cold, and now take it from an lvt diode below vdd.
+
+Crosstalk in the loop bench
+---------------------------
+
+All injections of the stability bench are active in one ac run. The input-port test shared sg
+with the loops' 1 V injections, and its impedance, read as volts per nanoampere, took in their
+coupling. It first showed 73 deg at tt for the input port, 42 deg once the port instance had a
+10 Ohm resistor to the sg source of its own. The shunt at the input was raised from 0.5 pF to
+1 pF, which gives 55 deg at tt.

@@ -29,8 +29,9 @@ xm6 e6 d5 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xm6c b vcasn e6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gates
-* vcasp follows a over corners: xpc1 copies xmp, and xpc2 at about a thirtieth of the cascodes'
-* current density leaves xm4c about 0.12 v of drain voltage at idle at ff_hot
+* vcasp follows a over corners: xpc1 is xmp at half its length, and xpc2 at about a thirtieth of
+* the cascodes' current density leaves xm4c about 0.2 v of drain voltage at idle at tt. the shorter
+* xpc1 gives xm4c 50 mv more than a full copy would, which doubles the gain into a
 xpc1 nc nc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpc2 vcasp vcasp nc vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmcaspi vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.25 ua
@@ -45,19 +46,26 @@ xmcn a vcn b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * translinear stacks, 1 uA each
 xmsp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd2 vcp vcp n1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpd1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmsn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd2 vcn vcn n2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd1 n2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output devices
-xmp x a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* l=8 on xmp and xmpz, since at l=4 the idle pfet copy, with z 0.55 v under x, sourced about
+* 13 na more than xmp over the sinking half at 10 mvpeak
+xmp x a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmn nd b vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * replica of the steering nfet diode, so xmn works at the drain voltage of xmnz
 xdr x x nd vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * z copies
-xmpz z a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmnz z b vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* xcn, gated like xdr, holds xmnz near the drain voltage of xmn while z sits on the pfet diode,
+* 0.65 v above nd. without it the idle copy sank about 45 na more than xmn over the sourcing half
+* at 10 mvpeak. in the sinking half z lies under nd and xcn is in triode. at the width of xdr its
+* drop there moved the gain at 100 mvpeak by -0.6 %, twice as much as at w=14
+xmpz z a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmnz nz b vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcn z x nz vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * compensation
 xcca x a sky130_fd_pr__cap_mim_m3_1 w=8 l=8
