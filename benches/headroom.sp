@@ -21,9 +21,9 @@ xri1 ri1 ri1 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 vzi1 zi1 0 pwl(0 0 35u 1)
 xzi1 zi1 ri1 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 iri2 ri2 0 15u
-xri2 ri2 ri2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xri2 ri2 ri2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 vzi2 zi2 vdd pwl(0 0 35u -1)
-xzi2 zi2 ri2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xzi2 zi2 ri2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 iro1 vdd ro1 15u
 xro1 ro1 ro1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vzo1 zo1 0 pwl(0 0 35u 1)
@@ -49,8 +49,9 @@ set wr_singlescale
 set wr_vecnames
 
 * the drain voltage of each z copy, the input pair drains and tails, vst and vref
-* the output copies' drains lie under their cascodes
+* the output copies' drains, and the input nfet copies' drains, lie under their cascodes
 save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
++ v(xdut.xinput.xccii1.nz) v(xdut.xinput.xccii2.nz)
 + v(xdut.x3) v(xdut.x4) v(xdut.xoutput.xccii3.lowz) v(xdut.xoutput.xturn4.lowz) v(xdut.xoutput.low3)
 + v(xdut.xoutput.xccii4.highz) v(xdut.xoutput.xturn3.highz) v(xdut.xoutput.high4)
 + v(xdut.xinput.xccii1.tail) v(xdut.xinput.xccii1.d1) v(xdut.xinput.xccii1.d2)
@@ -69,6 +70,7 @@ save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
 + v(ri1) v(zi1) i(vzi1) v(ri2) v(zi2) i(vzi2) v(ro1) v(zo1) i(vzo1) v(ro2) v(zo2) i(vzo2) v(tap) v(ytap)
 tran 5n 35u 0 10n
 wrdata headroom.txt v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
++ v(xdut.xinput.xccii1.nz) v(xdut.xinput.xccii2.nz)
 + v(xdut.x3) v(xdut.x4) v(xdut.xoutput.xccii3.lowz) v(xdut.xoutput.xturn4.lowz) v(xdut.xoutput.low3)
 + v(xdut.xoutput.xccii4.highz) v(xdut.xoutput.xturn3.highz) v(xdut.xoutput.high4)
 + v(xdut.xinput.xccii1.tail) v(xdut.xinput.xccii1.d1) v(xdut.xinput.xccii1.d2)

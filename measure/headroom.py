@@ -15,7 +15,7 @@ CYCLE = (15e-6, 35e-6)
 
 # z devices of each kind: replica sweep, and the drains that the devices of that kind drive
 Z_DEVICES = {
-    "z_in_n_mv": ("zi1", False, ["v(xdut.z1)", "v(xdut.z2)"]),
+    "z_in_n_mv": ("zi1", False, ["v(xdut.xinput.xccii1.nz)", "v(xdut.xinput.xccii2.nz)"]),
     "z_in_p_mv": ("zi2", True, ["v(xdut.z1)", "v(xdut.z2)"]),
     "z_out_n_mv": ("zo1", False, ["v(xdut.xoutput.xccii3.lowz)", "v(xdut.xoutput.xturn4.lowz)",
                                   "v(xdut.xoutput.low3)"]),
