@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work, by working concrete cases through it by hand at
 the worst corner. A second reading of the plan against the specification found six more cases.
 Each finding is listed with its failing case, its severity, the fix that the design carries, and
-the bench or test of this project that covers it. Nothing in the first review was simulated; the
-second review's cases were each run on the bench named in the last column.
+the bench or test of this project that covers it. Nothing in the first review was simulated. The
+second review's cases 1 to 4 and 6 were each run on the bench named in the last column, and case 5
+waits for the model.
 
 First review
 ------------
@@ -37,7 +38,9 @@ First review
      - Wide lvt PFET diodes leak about 0.6 nA per um at 85 C, which costs 1.1 mV of the 10 mV
        mean.
      - critical
-     - D1 and D4 are W/L 14 at L = 1 um (L = 0.35 um leaked 0.5 uA at 85 C).
+     - D1 and D4 are W = 5 um, L = 1 um (L = 0.35 um leaked 0.5 uA at 85 C). Their gates sit on
+       a bias that an off diode copied 28 times at 50 nA sets below vst, so they drop less than
+       diodes with gates on their cathodes at a given leakage.
      - mean_10mv and fullwave at ff_hot, headroom_shunt
    * - 4
      - Class-A Z copies with 20 uA of quiescent current leave a dead zone of 0.13 to 0.36 uA.

@@ -105,3 +105,27 @@ with the loops' 1 V injections, and its impedance, read as volts per nanoampere,
 coupling. It first showed 73 deg at tt for the input port, 42 deg once the port instance had a
 10 Ohm resistor to the sg source of its own. The shunt at the input was raised from 0.5 pF to
 1 pF, which gives 55 deg at tt.
+
+Idle Z copy at the wrong drain voltage
+--------------------------------------
+
+The input conveyors' nfet Z copy sat on the pfet diode, 0.65 V above its master's drain, and sank
+about 45 nA more than the master over the sourcing half at 10 mVpeak. The pfet copy, 0.55 V under
+x at L = 4 um, sourced about 13 nA more over the sinking half. A cascode gated like the master's
+replica diode now holds the nfet copy near its master's drain voltage, and the pfet output device
+and its copy are L = 8 um. A cascode at the width of the replica diode moved the gain at
+100 mVpeak by -0.6 %, twice as much as one of twice the width, because it falls into triode in the
+sinking half. A lower idle current was tried first and slowed the loop. Cascodes at L = 2 um gave
+an ac response with no usable crossing.
+
+PFET diode drop at ss_cold
+--------------------------
+
+With their gates on their cathodes, D1 and D4 dropped 0.64 V at 15 uA at ss_cold, and the input
+conveyors' pfet Z copies lost 4 % at the top of the swing. Each halving of the drop by width alone
+doubled the off leakage. The gates now sit on vgp, which an off diode copied 28 times at 50 nA
+holds below vst, so the diodes conduct at a lower drop for the same leakage. At W = 14 um the off
+diode still leaked too much at ff_hot, so the diodes are W = 5 um. vgp without decoupling left the
+output loop 14 deg of phase margin. A capacitor from vgp to vst fixed that but made vgp slew at
+50 nA after the enable edge, and the wake-up at ss_cold took 10.3 us. The capacitor now goes to
+vss, vgp is held at vss while disabled, and it settles from below through the copy.
