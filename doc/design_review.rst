@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by working concrete cases through it by hand at
 the worst corner. A second reading of the plan against the specification found six more cases.
+Three changes that the design made to the plan were reviewed in turn by a reviewer who was given
+only the specification, the plan and a description of the changes.
 Each finding is listed with its failing case, its severity, the fix that the design carries, and
 the bench or test of this project that covers it. Nothing in the first review was simulated. The
 second review's cases 1 to 4 and 6 were each run on the bench named in the last column, and case 5
@@ -135,3 +137,54 @@ Second review
        unequal halves in both orders. gain_diff_pp must be a magnitude too when the model is
        built.
      - tests of measure.gain, model (open)
+
+Review of the changes made during design
+----------------------------------------
+
+The changes were: D1 and D4 with their gates on a bias node below vst in place of diode
+connection, cascoded Z copies in the input and output conveyors, and a gate stopper with a shunt
+at the input. The reviewer worked the cases by hand and checked device figures in six short
+ngspice runs. No fault was found in the gate stopper and shunt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The specification asks for steering diodes of diode-connected nfet_01v8_lvt and
+       pfet_01v8_lvt. D1 and D4 with their gates on a bias node are not diode-connected.
+     - critical
+     - D1 and D4 are diode-connected again, at W/L = 20 (W = 20 um, L = 1 um).
+     - the steering netlist, headroom_z_input_p and gain_100k at ss_cold
+   * - 2
+     - At ff_hot the bias copy of the gated diodes leaked more than its 50 nA sink, so its gate
+       sat only 20 mV below vst, and a conducting D1 dropped 0.52 V against 0.36 V for a
+       diode-connected W/L 20.
+     - major
+     - Gone with the bias node (finding 1).
+     - none needed
+   * - 3
+     - D1's off leakage grew with any difference between x3 and vst, because its bias was taken
+       from vst, and the leakage share of the 10 mV mean reached 0.17 mV against 0.1 mV.
+     - major
+     - Gone with the bias node. A diode-connected D1 has its gate on its cathode, so its off
+       leakage does not depend on that difference.
+     - mean_10mv at ff_hot
+   * - 4
+     - The nfet diodes drop 0.64 to 0.68 V at 15 uA at ss_cold, not 0.55 to 0.6 V, so z falls
+       to 0.12 to 0.16 V and the cascode leaves the input conveyors' nfet Z copy about 0.1 V of
+       drain voltage.
+     - major
+     - See the pending list for the state of this row.
+     - headroom_z_input_n at every corner
+   * - 5
+     - The input conveyors' pfet output device and Z copy at L = 8 um load the second-stage gate
+       with 9 to 13 pF, which costs wake-up time.
+     - major
+     - The wake-up is simulated at every corner from the enable edge at four carrier phases.
+     - wakeup at every corner

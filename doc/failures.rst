@@ -121,11 +121,11 @@ an ac response with no usable crossing.
 PFET diode drop at ss_cold
 --------------------------
 
-With their gates on their cathodes, D1 and D4 dropped 0.64 V at 15 uA at ss_cold, and the input
+Diode-connected at W/L 14, D1 and D4 dropped 0.64 V at 15 uA at ss_cold, and the input
 conveyors' pfet Z copies lost 4 % at the top of the swing. Each halving of the drop by width alone
-doubled the off leakage. The gates now sit on vgp, which an off diode copied 28 times at 50 nA
-holds below vst, so the diodes conduct at a lower drop for the same leakage. At W = 14 um the off
-diode still leaked too much at ff_hot, so the diodes are W = 5 um. vgp without decoupling left the
-output loop 14 deg of phase margin. A capacitor from vgp to vst fixed that but made vgp slew at
-50 nA after the enable edge, and the wake-up at ss_cold took 10.3 us. The capacitor now goes to
-vss, vgp is held at vss while disabled, and it settles from below through the copy.
+doubled the off leakage. The gates were then put on a bias node held below vst by an off diode
+copied 28 times at 50 nA, which gave a gain error of -0.21 % and a half-cycle balance of 0.08 % at
+ss_cold. A review of the change showed that the specification asks for diode-connected devices,
+and that at ff_hot the bias copy's own leakage exceeded its 50 nA sink. D1 and D4 are
+diode-connected again at W/L = 20 (W = 20 um, L = 1 um), which gave -1.45 % and 1.72 % at ss_cold
+in a single run, and the headroom of the pfet Z copies is open on the pending list.

@@ -28,24 +28,13 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 
 xdrv vdd vss enb vbn vbp vref vst vst vst_driver
 
-* diodes, drain on the cathode for pfet, drain and gate on the anode for nfet
+* diodes, gate and drain on the cathode for pfet, on the anode for nfet
 * pfet wells on their cathodes, so the conducting diode gets forward body bias and the off one none
-* the pfet gates sit on vgp, under vst by the gate voltage at which an off diode leaks about 2 na
-* (12 na at ff_hot). with their gates on the cathodes they dropped 0.64 v at 15 ua at ss_cold, and
-* the input conveyors' pfet z copies lost 4 % at the top of the swing
 * l=1 on the pfets, since at l=0.35 the off diode leaks 0.5 ua at 85 c
-xd1 x3 vgp z1 x3 sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd1 x3 x3 z1 x3 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xd2 vst vst z1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xd3 x4 x4 z2 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xd4 vst vgp z2 vst sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* gate bias of the pfet diodes, an off diode copied 28 times at 50 na
-* vgp is held at vss while disabled, so that it settles from below through xdb after the enable
-* edge rather than slewing down at 50 na
-xdb vgp vgp vst vst sky130_fd_pr__pfet_01v8_lvt w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
-xdbi vgp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdbs vgp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcgp vgp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xd4 vst vst z2 vst sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire estimates
 cwz1 z1 vss 10f
