@@ -10,6 +10,10 @@ rsg sgsrc sg 10
 * y from the source side of rsg: the x current through rsg would otherwise close a second
 * loop into y and flip the sign of the measured return ratio at low frequency
 vy y sgsrc dc {vin}
+
+* klu, because the default sparse solver gave return ratios that jumped from point to point with
+* the 1 f and 1 gh loop breaks at ss_cold and ff_hot
+.options klu
 ven en 0 {vdd}
 venb enb 0 0
 vtrim3 trim3 0 {vdd}
@@ -54,7 +58,7 @@ xr5b r5a r5b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5c r5b r5c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5d r5c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xd4 vst vst z5 vst sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver
 lbreakst vst fbst 1g
 cinjectst fbst injectst 1
@@ -77,7 +81,7 @@ lbreaks4 xs4 fbs4 1g
 cinjects4 fbs4 injects4 1
 vinjects4 injects4 0 dc 0 ac 1
 is4 ns4 0 dc {iload}
-xd3 xs4 xs4 ns4 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xd3 xs4 xs4 ns4 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 cns4 ns4 0 100f
 cxs4 xs4 0 20f
 xrs4 zs4 sg s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s4t6 s4t7 s4t8 s4t9 s4t10 s4t11 s4t12 s4t13 s4t14 0 tap_string
@@ -87,7 +91,7 @@ lbreakt3 xt3 fbt3 1g
 cinjectt3 fbt3 injectt3 1
 vinjectt3 injectt3 0 dc 0 ac 1
 it3 xt3 0 dc {iload}
-xct3 xt3 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xct3 xt3 0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrt3 zt3 sg t3t0 t3t1 t3t2 t3t3 t3t4 t3t5 t3t6 t3t7 t3t8 t3t9 t3t10 t3t11 t3t12 t3t13 t3t14 0 tap_string
 * turning conveyor of ccii4's z-
 xt4 vdd 0 en enb vbn vbp vref xt4 fbt4 dt4 zt4 conveyor_sink
@@ -95,7 +99,7 @@ lbreakt4 xt4 fbt4 1g
 cinjectt4 fbt4 injectt4 1
 vinjectt4 injectt4 0 dc 0 ac 1
 it4 vdd xt4 dc {iload}
-xct4 xt4 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xct4 xt4 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrt4 zt4 sg t4t0 t4t1 t4t2 t4t3 t4t4 t4t5 t4t6 t4t7 t4t8 t4t9 t4t10 t4t11 t4t12 t4t13 t4t14 0 tap_string
 
 .control

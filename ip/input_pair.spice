@@ -49,23 +49,26 @@ xpd2 vcp vcp n1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xpd1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmsn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd2 vcn vcn n2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd1 n2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnd1 n2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * output devices
 * l=8 on xmp and xmpz, since at l=4 the idle pfet copy, with z 0.55 v under x, sourced about
 * 13 na more than xmp over the sinking half at 10 mvpeak
 xmp x a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmn nd b vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* w=64 l=4 on xmn, xmnz and xnd1 for the z headroom at ss_cold: at w=16 l=2 the copy fell 1 %
+* under its saturation line at 0.22 v of drain, and nz bottoms out near 0.17 v at 15 ua
+xmn nd b vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * replica of the steering nfet diode, so xmn works at the drain voltage of xmnz
-xdr x x nd vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xdr x x nd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * z copies
 * xcn, gated like xdr, holds xmnz near the drain voltage of xmn while z sits on the pfet diode,
 * 0.65 v above nd. without it the idle copy sank about 45 na more than xmn over the sourcing half
-* at 10 mvpeak. in the sinking half z lies under nd and xcn is in triode. at the width of xdr its
-* drop there moved the gain at 100 mvpeak by -0.6 %, twice as much as at w=14
+* at 10 mvpeak. in the sinking half z lies under nd and xcn is in triode with only x above it, so
+* it is wide enough to drop under 30 mv at 15 ua at ss_cold. each extra um of width costs charge at
+* every crossing, about 0.3 % of the 10 mv mean per 10 um
 xmpz z a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmnz nz b vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcn z x nz vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmnz nz b vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xcn z x nz vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
 * compensation
 xcca x a sky130_fd_pr__cap_mim_m3_1 w=8 l=8
