@@ -33,7 +33,7 @@ cloadpp outpp 0 2p
 cloadnp outnp 0 2p
 
 * input conveyor open at fb, with its resistor and the real steering and output stages
-xccii1 vdd 0 en enb vbn vbp y fb1 x1 z1 ccii_ab
+xccii1 vdd 0 en enb vbn vbp sg y fb1 x1 z1 ccii_ab
 lbreak1 x1 fb1 1g
 cinject1 fb1 inject1 1
 vinject1 inject1 0 dc 0 ac 1
@@ -41,7 +41,7 @@ xr1a x1 r1a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr1b r1a r1b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr1c r1b r1c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr1d r1c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
-xccii2 vdd 0 en enb vbn vbp y x2 x2 z2 ccii_ab
+xccii2 vdd 0 en enb vbn vbp sg y x2 x2 z2 ccii_ab
 xr2a x2 r2a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr2b r2a r2b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr2c r2b r2c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
@@ -52,13 +52,13 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * vst driver open at fb, fed the discarded current of a third conveyor through its diodes
-xccii3 vdd 0 en enb vbn vbp y x5 x5 z5 ccii_ab
+xccii3 vdd 0 en enb vbn vbp sg y x5 x5 z5 ccii_ab
 xr5a x5 r5a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5b r5a r5b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5c r5b r5c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5d r5c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xd4 vst vst z5 vst sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver
 lbreakst vst fbst 1g
 cinjectst fbst injectst 1
@@ -81,7 +81,7 @@ lbreaks4 xs4 fbs4 1g
 cinjects4 fbs4 injects4 1
 vinjects4 injects4 0 dc 0 ac 1
 is4 ns4 0 dc {iload}
-xd3 xs4 xs4 ns4 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd3 xs4 xs4 ns4 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 cns4 ns4 0 100f
 cxs4 xs4 0 20f
 xrs4 zs4 sg s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s4t6 s4t7 s4t8 s4t9 s4t10 s4t11 s4t12 s4t13 s4t14 0 tap_string

@@ -129,3 +129,60 @@ ss_cold. A review of the change showed that the specification asks for diode-con
 and that at ff_hot the bias copy's own leakage exceeded its 50 nA sink. D1 and D4 are
 diode-connected again at W/L = 20 (W = 20 um, L = 1 um), which gave -1.45 % and 1.72 % at ss_cold
 in a single run, and the headroom of the pfet Z copies is open on the pending list.
+
+Output Z copies out of saturation
+---------------------------------
+
+The output conveyors' Z copies (nfet W = 4 um, pfet W = 8 um, L = 2 um) sat about 0.18 V short of
+their knee at the 15 uA peak, because the cascodes on vref left the nfet copies' drains near
+0.19 V. Master and copy still matched, since both were starved alike. Widening the copies alone
+left ss_cold 20 mV short, because the lvt cascode's gate-source voltage is largest when cold. The
+devices are now four times wider, and each nfet cascode takes its gate from an nfet diode above
+vss that follows the threshold. First-stage loads scaled at L = 3 um put a mirror pole low enough
+to cut the sinking loop's margin to 63 deg at tt, so they are L = 1.5 um. The sinking conveyors'
+pfet input pair at L = 1 um left its tail 0.11 V at ss_cold and is now L = 0.5 um.
+
+Input nfet Z copy out of saturation
+-----------------------------------
+
+The input conveyors' nfet Z copy reached only 0.17 V of drain voltage at the 15 uA sinking peak at
+ss_cold, against a knee of 0.22 V at W = 16 um, L = 2 um. Its cascode is gated on x, so the drain
+cannot rise above x less the cascode's gate-source voltage, and wider nfet diodes alone barely
+helped. The copy, its master and the translinear replica are now W = 64 um, L = 4 um, the cascode
+is W = 56 um, L = 0.5 um, and D2, D3 and the replica diode are W = 40 um. The added charge on z
+cost about 0.1 mV of the 10 mV mean. A cascode of W = 84 um lowered the mean at ff_hot by a further
+0.06 mV and was cut back.
+
+Noisy return ratios in the loop bench
+-------------------------------------
+
+With the default sparse solver, the 1 F and 1 GH loop breaks gave return ratios that jumped from
+point to point at ss_cold and ff_hot, and the printed margins read -685 deg and -2 deg for loops
+that have 66 and 68 deg. Whether the noise showed changed with unrelated sizes. The bench now
+uses KLU, which gives the same figures at tt.
+
+Follower error at small carriers
+--------------------------------
+
+At 10 mVpeak and ff_hot the input conveyors' x followed the carrier at only 92 % of its mean
+magnitude, with 8 deg of lag, and the 10 mV cycle mean read 5.6 mV. The output stage idled at
+about 0.65 uA, so its transconductance into R1 was small, and node a idled only 0.31 V under vdd,
+which left the first-stage pfet mirror in triode and the gain into a near 34. The return ratio at
+idle was 12, and 5 at 100 kHz. The translinear stacks now run at 2 uA, which sets the output idle
+near 1.6 uA at tt, and the cascode bias diode is a quarter as wide, which splits the room under a
+between the mirror and its cascode. The follower now reaches 99 % at ff_hot. Three times the
+stack current made the Z copy's drain-voltage error outgrow the gain. A wider first-stage tail
+made the mean at ff_hot far worse (3.9 mV) and cut the input loop's margin to 41 deg. The nfet Z
+copy's cascode is gated on sg rather than x, so that it stays narrow, and the nfet diodes went
+back from W = 40 um to 14 um, since z must swing across their gate charge at every crossing.
+
+Offset from the first-stage mirrors
+-----------------------------------
+
+The output at Vin = 0 had a sigma of 4.8 mV over 30 samples at tt. Threshold sensitivities from
+single gate sources, combined with the kit's mismatch coefficients, put most of it in the
+first-stage pfet mirrors (pfet_01v8_lvt, W = 24 um, L = 0.5 um), and the rest in the input pair and
+the nfet mirror. Wider mirrors and a longer input pair bring it to 3.7 mV in a single 30-sample
+run. Larger devices (input pair W = 32 um at L = 1 um, nfet mirror L = 2 um) reached 3.1 mV but
+left the input loop 41 deg at ff_hot. Unequal a-side and b-side mirrors put 70 to 130 nA of
+systematic current into both Z nodes.

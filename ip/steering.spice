@@ -32,10 +32,10 @@ xdrv vdd vss enb vbn vbp vref vst vst vst_driver
 * pfet wells on their cathodes, so the conducting diode gets forward body bias and the off one none
 * l=1 on the pfets, since at l=0.35 the off diode leaks 0.5 ua at 85 c
 xd1 x3 x3 z1 x3 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* w=40 on the nfet diodes lowers z1 and z2 at 15 ua by about 50 mv at ss_cold, for the input z
-* copies' headroom. xdr in the input conveyors copies them
-xd2 vst vst z1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xd3 x4 x4 z2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* the nfet diodes stay narrow, since z must swing across their gate charge at every crossing
+* of a small carrier. xdr in the input conveyors copies them
+xd2 vst vst z1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xd3 x4 x4 z2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xd4 vst vst z2 vst sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire estimates
