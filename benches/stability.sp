@@ -57,7 +57,7 @@ xr5a x5 r5a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5b r5a r5b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5c r5b r5c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5d r5c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
-xd4 vst vst z5 vst sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xd4 vst vst z5 vst sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver
 lbreakst vst fbst 1g
@@ -71,7 +71,7 @@ lbreaks3 xs3 fbs3 1g
 cinjects3 fbs3 injects3 1
 vinjects3 injects3 0 dc 0 ac 1
 is3 vdd ns3 dc {iload}
-xd1 xs3 xs3 ns3 xs3 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xd1 xs3 xs3 ns3 xs3 sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 cns3 ns3 0 100f
 cxs3 xs3 0 20f
 xrs3 zs3 sg s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s3t6 s3t7 s3t8 s3t9 s3t10 s3t11 s3t12 s3t13 s3t14 0 tap_string

@@ -31,12 +31,14 @@ xdrv vdd vss enb vbn vbp vref vst vst vst_driver
 * diodes, gate and drain on the cathode for pfet, on the anode for nfet
 * pfet wells on their cathodes, so the conducting diode gets forward body bias and the off one none
 * l=1 on the pfets, since at l=0.35 the off diode leaks 0.5 ua at 85 c
-xd1 x3 x3 z1 x3 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* w=30 on the pfets: at w=20 their drop at ss_cold starved the input pfet z copies and the
+* halves differed by 2.0 %, and at w=40 their leakage took the 10 mv mean under its limit at ff_hot
+xd1 x3 x3 z1 x3 sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * the nfet diodes stay narrow, since z must swing across their gate charge at every crossing
 * of a small carrier. xdr in the input conveyors copies them
 xd2 vst vst z1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xd3 x4 x4 z2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xd4 vst vst z2 vst sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xd4 vst vst z2 vst sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * wire estimates
 cwz1 z1 vss 10f
