@@ -40,9 +40,8 @@ First review
      - Wide lvt PFET diodes leak about 0.6 nA per um at 85 C, which costs 1.1 mV of the 10 mV
        mean.
      - critical
-     - D1 and D4 are W = 5 um, L = 1 um (L = 0.35 um leaked 0.5 uA at 85 C). Their gates sit on
-       a bias that an off diode copied 28 times at 50 nA sets below vst, so they drop less than
-       diodes with gates on their cathodes at a given leakage.
+     - D1 and D4 are W = 30 um, L = 1 um (L = 0.35 um leaked 0.5 uA at 85 C). At W = 40 um their
+       leakage took the 10 mV mean under its limit at ff_hot.
      - mean_10mv and fullwave at ff_hot, headroom_shunt
    * - 4
      - Class-A Z copies with 20 uA of quiescent current leave a dead zone of 0.13 to 0.36 uA.
@@ -159,7 +158,7 @@ ngspice runs. No fault was found in the gate stopper and shunt.
      - The specification asks for steering diodes of diode-connected nfet_01v8_lvt and
        pfet_01v8_lvt. D1 and D4 with their gates on a bias node are not diode-connected.
      - critical
-     - D1 and D4 are diode-connected again, at W/L = 20 (W = 20 um, L = 1 um).
+     - D1 and D4 are diode-connected again, at W = 30 um, L = 1 um.
      - the steering netlist, headroom_z_input_p and gain_100k at ss_cold
    * - 2
      - At ff_hot the bias copy of the gated diodes leaked more than its 50 nA sink, so its gate
@@ -180,7 +179,8 @@ ngspice runs. No fault was found in the gate stopper and shunt.
        to 0.12 to 0.16 V and the cascode leaves the input conveyors' nfet Z copy about 0.1 V of
        drain voltage.
      - major
-     - See the pending list for the state of this row.
+     - The copy, its master and the translinear replica are W = 64 um, L = 4 um, and the copy's
+       cascode is gated on sg, so its gate drive does not fall with x.
      - headroom_z_input_n at every corner
    * - 5
      - The input conveyors' pfet output device and Z copy at L = 8 um load the second-stage gate

@@ -127,8 +127,10 @@ doubled the off leakage. The gates were then put on a bias node held below vst b
 copied 28 times at 50 nA, which gave a gain error of -0.21 % and a half-cycle balance of 0.08 % at
 ss_cold. A review of the change showed that the specification asks for diode-connected devices,
 and that at ff_hot the bias copy's own leakage exceeded its 50 nA sink. D1 and D4 are
-diode-connected again at W/L = 20 (W = 20 um, L = 1 um), which gave -1.45 % and 1.72 % at ss_cold
-in a single run, and the headroom of the pfet Z copies is open on the pending list.
+diode-connected again. At W = 20 um, L = 1 um the halves differed by 2.0 % at ss_cold, at
+W = 40 um the 10 mV mean at ff_hot fell to 5.864 mV, and at W = 30 um, the size kept, single runs
+gave 1.48 % and 5.924 mV. The headroom of the input conveyors' pfet Z copies at ss_cold stays open
+on the pending list.
 
 Output Z copies out of saturation
 ---------------------------------
