@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import headroom
+from tests.records import garble
 
 VDD = 1.8
 END = 35e-6
@@ -126,10 +127,7 @@ def test_short_record_fails(tmp_path, capsys):
 
 
 def test_garbled_file_fails(tmp_path, capsys):
-    path = record(tmp_path / "headroom.txt")
-    lines = path.read_text().splitlines()
-    lines[300] = lines[300].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+    path = garble(record(tmp_path / "headroom.txt"), 300)
     code, values, error = run(capsys, path)
     assert code != 0 and values == {} and "non-numeric" in error
 

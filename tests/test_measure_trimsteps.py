@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import trimsteps
+from tests.records import garble
 
 SG = 0.9
 STEP = 2e-6
@@ -67,10 +68,7 @@ def test_missing_codes_fail(tmp_path, capsys):
 
 
 def test_garbled_file_fails(tmp_path, capsys):
-    path = record(tmp_path / "trimsteps.txt")
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+    path = garble(record(tmp_path / "trimsteps.txt"), 500)
     code, values, error = run(capsys, path)
     assert code != 0 and values == {} and "non-numeric" in error
 

@@ -57,7 +57,45 @@ The current code is 9.
 
 ## Results
 
-RESULTS
+Every figure below is on the schematic (no extracted layout yet) and comes from one
+`signoff sim signoff/rectifier.toml BENCH --corner CORNER` run of the design at its commit of
+2026-12-25 titled "PFET steering diodes at W = 30 um for the half-cycle balance at ss_cold", with
+trim code 9. Mismatch rows use the 30 fixed-seed samples at tt. The own rows of the project
+follow the specification's rows.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain_100k, gain error at 100 kHz (%) | +/-2 | +0.42 | -0.45 | +0.14 |
+| gain_100k_trimmed_mismatch (%) | +/-2 | -0.48 to +0.42 | | |
+| gain_500k (%) | +/-5 | -1.10 | -2.81 | -1.69 |
+| mean_10mv, cycle mean at 10 mVpeak (mV) | 5.866 to 6.866 | 6.041 | 5.932 | 5.924 |
+| offset_mismatch, sigma (mV) | 4 | 3.80 | | |
+| wakeup (us) | 2 | 0.91 | 0.81 | 0.78 |
+| startup, current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
+| supply_current (uA) | 500 | 181 | | |
+| powerdown_current (nA) | 500 | | | 86 |
+| fullwave_tt and fullwave, half-cycle balance (%) | 2 | 0.10 | 1.48 | 0.84 |
+| stability_input, phase margin (deg) | 45 | 48.9 | 46.4 | 50.7 |
+| stability_output (deg) | 45 | 73.1 | 77.2 | 68.4 |
+| model_agreement (pp) | 1 | not built | | |
+| gain_1m, stretch (%) | +/-5 | -7.85 | -10.90 | -8.56 |
+| wakeup_fast, stretch (us) | 1 | 0.91 | 0.81 | 0.78 |
+| gain_100k_outn (%) | +/-2 | +0.50 | -0.31 | +0.19 |
+| stability_vst (deg) | 45 | 57.6 | 51.0 | 59.1 |
+| stability_input_port (deg) | 45 | 58.6 | 63.3 | 52.5 |
+| trim_steps (%) | 0.25 | 0.013 | 0.084 | 0.025 |
+| headroom_z_input_n (mV) | 0 | 35.6 | 15.1 | 49.4 |
+| headroom_z_input_p (mV) | 0 | 183.9 | -85.5, missed | 452.1 |
+| headroom_z_output_n (mV) | 0 | 133.2 | 89.3 | 178.8 |
+| headroom_z_output_p (mV) | 0 | 199.7 | 81.6 | 333.1 |
+| headroom_tails (mV) | 0 | 78.5 | 30.6 | 115.1 |
+| headroom_input_drains (mV) | 0 | 879.7 | 555.3 | 1178.8 |
+| headroom_vst (mV) | 0 | 20.4 | 24.8 | 16.4 |
+| headroom_shunt (nA) | 10 | 0.27 | 0.001 | 8.36 |
+| headroom_trim_path (kOhm) | 10 | 2.16 | 7.42 | 0.78 |
+
+Across the trimmed mismatch samples the gain error of outn spans -2.03 % to +1.78 %, which no row
+holds yet. Open items, with their figures and reasons, are in signoff/pending.
 
 ## Use
 
