@@ -188,3 +188,13 @@ ngspice runs. No fault was found in the gate stopper and shunt.
      - major
      - The wake-up is simulated at every corner from the enable edge at four carrier phases.
      - wakeup at every corner
+
+Later departures from the plan
+------------------------------
+
+Two sizes left the plan after the review above, and neither was reviewed again. The input
+conveyors' output stages and Z copies idle near 1.6 uA at tt and 2.4 uA at ff_hot, against the
+plan's 0.5 uA or less, because at 0.5 uA the follower's loop gain at idle was too low for the
+10 mV mean at ff_hot. The plan's reason for the bound, the idle copies' shunt current into a diode
+node, is held by headroom_shunt (10 nA). D1 and D4 are W/L = 30 rather than about 20, for the
+half-cycle balance at ss_cold, and their leakage is held by mean_10mv at ff_hot.
