@@ -94,6 +94,10 @@ follow the specification's rows.
 | headroom_shunt (nA) | 10 | 0.27 | 0.001 | 8.36 |
 | headroom_trim_path (kOhm) | 10 | 2.16 | 7.42 | 0.78 |
 
+The CI run of the same commit (`make test` on a clean clone, 2026-12-25) printed the same
+figures, ended in SIGNOFF OPEN with two rows open (headroom_z_input_p and model_agreement), and
+its signoff run took 528 s on 8 cores.
+
 Across the trimmed mismatch samples the gain error of outn spans -2.03 % to +1.78 %, which no row
 holds yet. Open items, with their figures and reasons, are in signoff/pending.
 
