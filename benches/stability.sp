@@ -27,7 +27,7 @@ xmacro vdd 0 sg sg en trim3 trim0 trim0 trim0 outpm outnm rectifier
 rsgport sgsrc sgport 10
 vport portb sgsrc dc {vin}
 lport portb port 1g
-iport 0 port dc 0 ac 1
+iport 0 port dc 0 ac 0
 xport vdd 0 sgport port en trim3 trim0 trim0 trim0 outpp outnp rectifier
 cloadpp outpp 0 2p
 cloadnp outnp 0 2p
@@ -36,7 +36,7 @@ cloadnp outnp 0 2p
 xccii1 vdd 0 en enb vbn vbp sg y fb1 x1 z1 ccii_ab
 lbreak1 x1 fb1 1g
 cinject1 fb1 inject1 1
-vinject1 inject1 0 dc 0 ac 1
+vinject1 inject1 0 dc 0 ac 0
 xr1a x1 r1a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr1b r1a r1b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr1c r1b r1c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
@@ -62,14 +62,14 @@ xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.5
 xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver
 lbreakst vst fbst 1g
 cinjectst fbst injectst 1
-vinjectst injectst 0 dc 0 ac 1
+vinjectst injectst 0 dc 0 ac 0
 
 * output conveyors open at fb, each with the x load that it has in the macro
 * ccii3 sinks the current that d1 brings from a diode node
 xs3 vdd 0 en enb vbn vbp vref xs3 fbs3 ds3 zs3 conveyor_sink
 lbreaks3 xs3 fbs3 1g
 cinjects3 fbs3 injects3 1
-vinjects3 injects3 0 dc 0 ac 1
+vinjects3 injects3 0 dc 0 ac 0
 is3 vdd ns3 dc {iload}
 xd1 xs3 xs3 ns3 xs3 sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 cns3 ns3 0 100f
@@ -79,7 +79,7 @@ xrs3 zs3 sg s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s3t6 s3t7 s3t8 s3t9 s3t10 s3t11 s3t12 
 xs4 vdd 0 en enb vbn vbp vref xs4 fbs4 ds4 zs4 conveyor_source
 lbreaks4 xs4 fbs4 1g
 cinjects4 fbs4 injects4 1
-vinjects4 injects4 0 dc 0 ac 1
+vinjects4 injects4 0 dc 0 ac 0
 is4 ns4 0 dc {iload}
 xd3 xs4 xs4 ns4 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 cns4 ns4 0 100f
@@ -89,7 +89,7 @@ xrs4 zs4 sg s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s4t6 s4t7 s4t8 s4t9 s4t10 s4t11 s4t12 
 xt3 vdd 0 en enb vbn vbp vref xt3 fbt3 dt3 zt3 conveyor_source
 lbreakt3 xt3 fbt3 1g
 cinjectt3 fbt3 injectt3 1
-vinjectt3 injectt3 0 dc 0 ac 1
+vinjectt3 injectt3 0 dc 0 ac 0
 it3 xt3 0 dc {iload}
 xct3 xt3 0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrt3 zt3 sg t3t0 t3t1 t3t2 t3t3 t3t4 t3t5 t3t6 t3t7 t3t8 t3t9 t3t10 t3t11 t3t12 t3t13 t3t14 0 tap_string
@@ -97,7 +97,7 @@ xrt3 zt3 sg t3t0 t3t1 t3t2 t3t3 t3t4 t3t5 t3t6 t3t7 t3t8 t3t9 t3t10 t3t11 t3t12 
 xt4 vdd 0 en enb vbn vbp vref xt4 fbt4 dt4 zt4 conveyor_sink
 lbreakt4 xt4 fbt4 1g
 cinjectt4 fbt4 injectt4 1
-vinjectt4 injectt4 0 dc 0 ac 1
+vinjectt4 injectt4 0 dc 0 ac 0
 it4 vdd xt4 dc {iload}
 xct4 xt4 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrt4 zt4 sg t4t0 t4t1 t4t2 t4t3 t4t4 t4t5 t4t6 t4t7 t4t8 t4t9 t4t10 t4t11 t4t12 t4t13 t4t14 0 tap_string
@@ -105,94 +105,60 @@ xrt4 zt4 sg t4t0 t4t1 t4t2 t4t3 t4t4 t4t5 t4t6 t4t7 t4t8 t4t9 t4t10 t4t11 t4t12 
 .control
 set wr_singlescale
 set wr_vecnames
-* one injection at a time, because the loops share sg, vref and the bias lines
+* one injection at a time, because the loops share sg, vref and the bias lines. every source
+* is off in the netlist and is turned on for its own ac run only
 foreach level 0 0.15 -0.15
   alterparam vin = $level
   reset
 
   * input
   alter @vinject1[acmag] = 1
-  alter @vinjectst[acmag] = 0
-  alter @vinjects3[acmag] = 0
-  alter @vinjects4[acmag] = 0
-  alter @vinjectt3[acmag] = 0
-  alter @vinjectt4[acmag] = 0
-  alter @iport[acmag] = 0
   ac dec 40 1 1g
   let t_input = -v(x1)/v(fb1)
   wrdata input_{$level}.txt t_input
+  alter @vinject1[acmag] = 0
 
   * vst
-  alter @vinject1[acmag] = 0
   alter @vinjectst[acmag] = 1
-  alter @vinjects3[acmag] = 0
-  alter @vinjects4[acmag] = 0
-  alter @vinjectt3[acmag] = 0
-  alter @vinjectt4[acmag] = 0
-  alter @iport[acmag] = 0
   ac dec 40 1 1g
   let t_vst = -v(vst)/v(fbst)
   wrdata vst_{$level}.txt t_vst
+  alter @vinjectst[acmag] = 0
 
   * sink
-  alter @vinject1[acmag] = 0
-  alter @vinjectst[acmag] = 0
   alter @vinjects3[acmag] = 1
-  alter @vinjects4[acmag] = 0
-  alter @vinjectt3[acmag] = 0
-  alter @vinjectt4[acmag] = 0
-  alter @iport[acmag] = 0
   ac dec 40 1 1g
   let t_sink = -v(xs3)/v(fbs3)
   wrdata sink_{$level}.txt t_sink
+  alter @vinjects3[acmag] = 0
 
   * source
-  alter @vinject1[acmag] = 0
-  alter @vinjectst[acmag] = 0
-  alter @vinjects3[acmag] = 0
   alter @vinjects4[acmag] = 1
-  alter @vinjectt3[acmag] = 0
-  alter @vinjectt4[acmag] = 0
-  alter @iport[acmag] = 0
   ac dec 40 1 1g
   let t_source = -v(xs4)/v(fbs4)
   wrdata source_{$level}.txt t_source
+  alter @vinjects4[acmag] = 0
 
   * turn source
-  alter @vinject1[acmag] = 0
-  alter @vinjectst[acmag] = 0
-  alter @vinjects3[acmag] = 0
-  alter @vinjects4[acmag] = 0
   alter @vinjectt3[acmag] = 1
-  alter @vinjectt4[acmag] = 0
-  alter @iport[acmag] = 0
   ac dec 40 1 1g
   let t_turn_source = -v(xt3)/v(fbt3)
   wrdata turn_source_{$level}.txt t_turn_source
+  alter @vinjectt3[acmag] = 0
 
   * turn sink
-  alter @vinject1[acmag] = 0
-  alter @vinjectst[acmag] = 0
-  alter @vinjects3[acmag] = 0
-  alter @vinjects4[acmag] = 0
-  alter @vinjectt3[acmag] = 0
   alter @vinjectt4[acmag] = 1
-  alter @iport[acmag] = 0
   ac dec 40 1 1g
   let t_turn_sink = -v(xt4)/v(fbt4)
   wrdata turn_sink_{$level}.txt t_turn_sink
+  alter @vinjectt4[acmag] = 0
 
   * port
-  alter @vinject1[acmag] = 0
-  alter @vinjectst[acmag] = 0
-  alter @vinjects3[acmag] = 0
-  alter @vinjects4[acmag] = 0
-  alter @vinjectt3[acmag] = 0
-  alter @vinjectt4[acmag] = 0
   alter @iport[acmag] = 1
   ac dec 40 1 1g
   let z_port = v(port)
   wrdata port_{$level}.txt z_port
+  alter @iport[acmag] = 0
 end
 .endc
 .end
