@@ -94,9 +94,9 @@ follow the specification's rows.
 | headroom_shunt (nA) | 10 | 0.27 | 0.001 | 8.36 |
 | headroom_trim_path (kOhm) | 10 | 2.16 | 7.42 | 0.78 |
 
-The CI run of the same commit (`make test` on a clean clone, 2026-12-25) printed the same
-figures, ended in SIGNOFF OPEN with two rows open (headroom_z_input_p and model_agreement), and
-its signoff run took 528 s on 8 cores.
+The CI run of the last commit (`.ci/run` on a clean clone with the shared limits beside it,
+2026-12-25) printed the same figures, passed the lock comparison, and ended in SIGNOFF OPEN with
+two rows open (headroom_z_input_p and model_agreement). Its signoff run took 581 s on 8 cores.
 
 Across the trimmed mismatch samples the gain error of outn spans -2.03 % to +1.78 %, which no row
 holds yet. Open items, with their figures and reasons, are in signoff/pending.
