@@ -48,7 +48,8 @@ itap ytap 0 1u
 set wr_singlescale
 set wr_vecnames
 
-* the drain voltage of each z copy, the input pair drains and tails, vst and vref
+* the drain voltage of each z copy, the input pair drains and tails, the diode levels and their
+* references, the translinear current sources and d1's junction current
 * the output copies' drains, and the input nfet copies' drains, lie under their cascodes
 save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
 + v(xdut.xinput.xccii1.nz) v(xdut.xinput.xccii2.nz)
@@ -56,7 +57,11 @@ save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
 + v(xdut.xoutput.xccii4.highz) v(xdut.xoutput.xturn3.highz) v(xdut.xoutput.high4)
 + v(xdut.xinput.xccii1.tail) v(xdut.xinput.xccii1.d1) v(xdut.xinput.xccii1.d2)
 + v(xdut.xinput.xccii2.tail) v(xdut.xinput.xccii2.d1) v(xdut.xinput.xccii2.d2)
-+ v(xdut.xsteer.xdrv.tail)
++ v(xdut.xsteer.xdrv.tail) v(xdut.xsteer.xdrvp.tail) v(xdut.vrefp) v(xdut.xsteer.vstp)
++ v(xdut.xinput.xccii1.vcp) v(xdut.xinput.xccii1.vcn) v(xdut.xinput.xccii2.vcp) v(xdut.xinput.xccii2.vcn)
++ @m.xdut.xinput.xccii1.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xinput.xccii1.xmsn.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xinput.xccii2.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xinput.xccii2.xmsn.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xd1.msky130_fd_pr__pfet_01v8_lvt[ibs]
 + v(xdut.xoutput.xccii3.tail) v(xdut.xoutput.xccii4.tail)
 + v(xdut.xoutput.xturn3.tail) v(xdut.xoutput.xturn4.tail)
 + @m.xdut.xinput.xccii1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -75,7 +80,11 @@ wrdata headroom.txt v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut
 + v(xdut.xoutput.xccii4.highz) v(xdut.xoutput.xturn3.highz) v(xdut.xoutput.high4)
 + v(xdut.xinput.xccii1.tail) v(xdut.xinput.xccii1.d1) v(xdut.xinput.xccii1.d2)
 + v(xdut.xinput.xccii2.tail) v(xdut.xinput.xccii2.d1) v(xdut.xinput.xccii2.d2)
-+ v(xdut.xsteer.xdrv.tail)
++ v(xdut.xsteer.xdrv.tail) v(xdut.xsteer.xdrvp.tail) v(xdut.vrefp) v(xdut.xsteer.vstp)
++ v(xdut.xinput.xccii1.vcp) v(xdut.xinput.xccii1.vcn) v(xdut.xinput.xccii2.vcp) v(xdut.xinput.xccii2.vcn)
++ @m.xdut.xinput.xccii1.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xinput.xccii1.xmsn.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xinput.xccii2.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xinput.xccii2.xmsn.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xd1.msky130_fd_pr__pfet_01v8_lvt[ibs]
 + v(xdut.xoutput.xccii3.tail) v(xdut.xoutput.xccii4.tail)
 + v(xdut.xoutput.xturn3.tail) v(xdut.xoutput.xturn4.tail)
 + @m.xdut.xinput.xccii1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

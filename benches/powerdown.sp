@@ -16,7 +16,7 @@ cloadn outn 0 2p
 * a lone bias block on its own supply shows the start-up branch with en low
 vddbias vddbias 0 {vdd}
 vsgbias sgbias 0 {vsg}
-xbias vddbias 0 sgbias 0 vbnbias vbpbias vrefbias bias
+xbias vddbias 0 sgbias 0 vbnbias vbpbias vrefbias vrefpbias bias
 
 .control
 save i(vdd) i(vsgsrc) i(vddbias) i(vsgbias)

@@ -18,7 +18,7 @@ ven en 0 {vdd}
 venb enb 0 0
 vtrim3 trim3 0 {vdd}
 vtrim0 trim0 0 0
-xbias vdd 0 sg en vbn vbp vref bias
+xbias vdd 0 sg en vbn vbp vref vrefp bias
 
 * an idle macro beside the loops brings in every block
 xmacro vdd 0 sg sg en trim3 trim0 trim0 trim0 outpm outnm rectifier
@@ -46,32 +46,36 @@ xr2a x2 r2a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr2b r2a r2b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr2c r2b r2c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr2d r2c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
-xsteer vdd 0 en vbn vbp vref z1 z2 x3 x4 steering
-xoutput vdd 0 en vbn vbp vref sg x3 x4 trim3 trim0 trim0 trim0 outp outn output_pair
+xsteer vdd 0 en vbn vbp vref vrefp z1 z2 x3 x4 steering
+xoutput vdd 0 en vbn vbp vref vrefp sg x3 x4 trim3 trim0 trim0 trim0 outp outn output_pair
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* vst driver open at fb, fed the discarded current of a third conveyor through its diodes
+* vst and vstp drivers open at fb, fed the discarded current of a third conveyor through its diodes
 xccii3 vdd 0 en enb vbn vbp sg y x5 x5 z5 ccii_ab
 xr5a x5 r5a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5b r5a r5b 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5c r5b r5c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5d r5c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
-xd4 vst vst z5 vst sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xd4 vstp vstp z5 vst sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver
 lbreakst vst fbst 1g
 cinjectst fbst injectst 1
 vinjectst injectst 0 dc 0 ac 0
+xdriverp vdd 0 enb vbn vbp vrefp fbstp vstp vst_sink
+lbreakstp vstp fbstp 1g
+cinjectstp fbstp injectstp 1
+vinjectstp injectstp 0 dc 0 ac 0
 
 * output conveyors open at fb, each with the x load that it has in the macro
 * ccii3 sinks the current that d1 brings from a diode node
-xs3 vdd 0 en enb vbn vbp vref xs3 fbs3 ds3 zs3 conveyor_sink
+xs3 vdd 0 en enb vbn vbp vrefp xs3 fbs3 ds3 zs3 conveyor_sink
 lbreaks3 xs3 fbs3 1g
 cinjects3 fbs3 injects3 1
 vinjects3 injects3 0 dc 0 ac 0
 is3 vdd ns3 dc {iload}
-xd1 xs3 xs3 ns3 xs3 sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xd1 xs3 xs3 ns3 vst sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cns3 ns3 0 100f
 cxs3 xs3 0 20f
 xrs3 zs3 sg s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s3t6 s3t7 s3t8 s3t9 s3t10 s3t11 s3t12 s3t13 s3t14 0 tap_string
@@ -105,7 +109,7 @@ xrt4 zt4 sg t4t0 t4t1 t4t2 t4t3 t4t4 t4t5 t4t6 t4t7 t4t8 t4t9 t4t10 t4t11 t4t12 
 .control
 set wr_singlescale
 set wr_vecnames
-* one injection at a time, because the loops share sg, vref and the bias lines. every source
+* one injection at a time, because the loops share sg, vref, vrefp and the bias lines. every source
 * is off in the netlist and is turned on for its own ac run only
 foreach level 0 0.15 -0.15
   alterparam vin = $level
@@ -124,6 +128,13 @@ foreach level 0 0.15 -0.15
   let t_vst = -v(vst)/v(fbst)
   wrdata vst_{$level}.txt t_vst
   alter @vinjectst[acmag] = 0
+
+  * vstp
+  alter @vinjectstp[acmag] = 1
+  ac dec 40 1 1g
+  let t_vstp = -v(vstp)/v(fbstp)
+  wrdata vstp_{$level}.txt t_vstp
+  alter @vinjectstp[acmag] = 0
 
   * sink
   alter @vinjects3[acmag] = 1

@@ -124,13 +124,74 @@ PFET diode drop at ss_cold
 Diode-connected at W/L 14, D1 and D4 dropped 0.64 V at 15 uA at ss_cold, and the input
 conveyors' pfet Z copies lost 4 % at the top of the swing. Each halving of the drop by width alone
 doubled the off leakage. The gates were then put on a bias node held below vst by an off diode
-copied 28 times at 50 nA, which gave a gain error of -0.21 % and a half-cycle balance of 0.08 % at
-ss_cold. A review of the change showed that the specification asks for diode-connected devices,
-and that at ff_hot the bias copy's own leakage exceeded its 50 nA sink. D1 and D4 are
-diode-connected again. At W = 20 um, L = 1 um the halves differed by 2.0 % at ss_cold, at
-W = 40 um the 10 mV mean at ff_hot fell to 5.864 mV, and at W = 30 um, the size kept, single runs
-gave 1.48 % and 5.924 mV. The headroom of the input conveyors' pfet Z copies at ss_cold stays open
-on the pending list.
+copied 28 times at 50 nA. A review of the change showed that the specification asks for
+diode-connected devices, and that at ff_hot the bias copy's own leakage exceeded its 50 nA sink,
+so D1 and D4 were diode-connected again. With one diode level, the width traded the two corners
+against each other. At W = 20 um the pfet Z copies were 108.7 mV short of their knee at ss_cold,
+at W = 30 um 85.5 mV, and at W = 40 um 70.4 mV, where the leakage took the 10 mV mean at ff_hot
+to 5.864 mV.
+
+The knee itself could not be lowered enough. A pfet_01v8_lvt copy at 15 uA, ss, -40 C falls 1 %
+under its saturation line at 0.308 V for W/L = 48/8, 0.259 V for 96/8 and 0.223 V for 192/8, and
+the copies had only 0.22 V. Wider output devices and copies at W = 96 um (0.259 V) also raised
+the idle shunt current at ff_hot from 9 to 23 nA and were withdrawn.
+
+The pfet diodes' cathodes now sit on a second level, vstp at vrefp, about 0.19 V under vst at tt.
+An off nfet diode and an off pfet diode in series across that gap pass 0.1 nA at 0.1 V and
+0.5 nA at 0.15 V at ff_hot, in single-device runs. With the gap at 0.1 V the copies were 5.7 mV
+short at ss_cold, at 0.15 V they had 32 mV. The smaller swing of z also raised the 10 mV mean at
+ff_hot from 5.924 to 6.043 mV.
+
+Junction current of the PFET diodes
+-----------------------------------
+
+With its well on its cathode, a conducting D1 forward-biased its source-well junction by its
+whole drop. At 15 uA that junction carried 45.6 nA at ss, 85 C, 1.62 V and 13.5 nA at tt, 85 C.
+In silicon the well is the base of a vertical PNP, which takes part of that current to the
+substrate and out of the signal. L = 0.5 um diodes cut it to 7.7 nA but leaked 4.2 % of the
+negative half at ff_hot. The wells of D1 and D4 now sit on vst, the gap above their cathodes, so
+the conducting diode keeps a smaller forward body bias and the off one is reverse biased. The
+junction current fell to 0.93 nA at ss, 85 C, and the 10 mV mean at ff_hot rose to 6.18 mV,
+because the off diodes leak less. The larger drop cost the pfet Z copies 38 mV at ss_cold. D1 and
+D4 at W = 48 um and vrefp 0.04 V lower gave it back (30.8 mV).
+
+Output pair small-signal loss at ff_hot
+---------------------------------------
+
+At 10 mVpeak the output seemed to pass 2 % less at ff_hot than at 100 mVpeak. Driven alone by
+half-wave currents of 1 uA and 10 uA, the output pair passes 0.46 % more at the smaller current,
+because of a 3 nA offset. With a 0 V source in series with x3, the current into CCII3 was 9 nA
+less than D1's channel current, through the whole negative half. In that half D1 sits at zero
+gate-source voltage with x3 above z1, and its lvt channel passes 9 nA from x3 to z1 at 85 C. CCII3
+gives that current up from its sink, so outp loses it for half of every cycle. This is the diode's
+off current, not a fault of the output pair. The reverse body bias from the wells on vst brought
+it down, and what remains is held by mean_10mv at ff_hot (6.18 mV on the schematic).
+
+Translinear stack current source in triode
+------------------------------------------
+
+At ss_cold the two pfet diodes of each input conveyor's translinear stack took almost the whole
+supply and left vcp at 0.033 V, with the stack's current source in triode. xpd2 and xmcp were
+widened together, so that the idle current stays the same. At W = 16 um the margin was -11 mV, at
+W = 32 um, L = 0.5 um it was 100 mV, but xmcp then holds the full supply in power-down and leaked
+0.44 uA per conveyor at ff_hot, which took the power-down current to 958 nA. At W = 64 um,
+L = 1 um the margin is 39 mV and the power-down current 230 nA.
+
+Idle shunt after the diode levels were split
+--------------------------------------------
+
+With the gap between the diode levels, an idle z node sits next to whichever diode takes its
+copies' net current. At ff_hot it settled just above x3, 0.25 V under x, and the pfet Z copy's
+channel-length modulation made the shunt current 14.7 nA. A wider nfet copy cascode (xcn,
+W = 20 um to 40 um) sets nz higher, so that the nfet copy sinks more and the shunt is 7.8 nA.
+
+Conveyor margins after the level split
+--------------------------------------
+
+The sinking peak of the input conveyors kept 46.4 to 48 deg of phase margin, and the vst driver
+lost D4 as part of its load and fell to 47.7 deg at ss_cold. The second-stage Miller capacitor
+of the input conveyors went from 16 um to 22 um square and the vst driver's from 20 um to 28 um
+square. Both loops keep at least 49.6 deg, and the gain error at 500 kHz moved by under 0.3 %.
 
 Output Z copies out of saturation
 ---------------------------------

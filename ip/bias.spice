@@ -1,6 +1,6 @@
 * beta-multiplier bias with start-up, power-down and vref
 
-.subckt bias vdd vss sg en vbn vbp vref
+.subckt bias vdd vss sg en vbn vbp vref vrefp
 * enable inverter
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -71,9 +71,9 @@ xpdn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xpdp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdl vbl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vref, 2 uA through 19 units
-xmv_1 vref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmv_2 vref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vref and vrefp, 0.08 V and 0.26 V under sg at tt, 2 uA through 15 and 36 more units
+xmv_1 vrefp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv_2 vrefp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrv1 sg rv1 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrv2 rv1 rv2 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrv3 rv2 rv3 vss sky130_fd_pr__res_high_po_1p41 l=10.4
@@ -88,16 +88,49 @@ xrv11 rv10 rv11 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrv12 rv11 rv12 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrv13 rv12 rv13 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrv14 rv13 rv14 vss sky130_fd_pr__res_high_po_1p41 l=10.4
-xrv15 rv14 rv15 vss sky130_fd_pr__res_high_po_1p41 l=10.4
-xrv16 rv15 rv16 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv15 rv14 vref vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv16 vref rv16 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrv17 rv16 rv17 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrv18 rv17 rv18 vss sky130_fd_pr__res_high_po_1p41 l=10.4
-xrv19 rv18 vref vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv19 rv18 rv19 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv20 rv19 rv20 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv21 rv20 rv21 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv22 rv21 rv22 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv23 rv22 rv23 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv24 rv23 rv24 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv25 rv24 rv25 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv26 rv25 rv26 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv27 rv26 rv27 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv28 rv27 rv28 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv29 rv28 rv29 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv30 rv29 rv30 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv31 rv30 rv31 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv32 rv31 rv32 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv33 rv32 rv33 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv34 rv33 rv34 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv35 rv34 rv35 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv36 rv35 rv36 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv37 rv36 rv37 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv38 rv37 rv38 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv39 rv38 rv39 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv40 rv39 rv40 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv41 rv40 rv41 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv42 rv41 rv42 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv43 rv42 rv43 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv44 rv43 rv44 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv45 rv44 rv45 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv46 rv45 rv46 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv47 rv46 rv47 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv48 rv47 rv48 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv49 rv48 rv49 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv50 rv49 rv50 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrv51 rv50 vrefp vss sky130_fd_pr__res_high_po_1p41 l=10.4
 
 * wire estimates
 cwvbn vbn vss 20f
 cwvbp vbp vss 20f
 cwvbl vbl vss 5f
 cwvref vref vss 10f
+cwvrefp vrefp vss 10f
 cwstart start vss 2f
 .ends bias

@@ -3,17 +3,12 @@
 .subckt ccii_ab vdd vss en enb vbn vbp sg y fb x z
 * tail, 8 uA
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* input pair, lvt for headroom at 0.75 V
-* the pair and the mirrors are sized for offset. at w=8 l=1 and w=24 l=0.5 the pfet mirrors and
-* the pair gave 4.8 mv of output sigma over 30 samples at tt
+* input pair, lvt for headroom at 0.75 V, large for offset
 xm1 d1 y tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 d2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * mirrors into a and out of b, low-voltage cascoded for first-stage gain
-* without the cascodes the gain to a and b is about 70, and the 0.3 v swing of a from idle to
-* 15 ua left a 5 mv follower error in the sourcing half only
-* a idles only 0.25 v under vdd at ff_hot, so the pfet mirrors run near weak inversion
-* l=0.5 on the lower devices keeps the mirror poles clear of the 9 mhz crossover; at w=48 l=1
-* they took the input loop to 39 deg at ff_hot
+* a idles only 0.25 v under vdd at ff_hot, so the pfet mirrors run near weak inversion. l=0.5 on
+* the lower devices keeps the mirror poles clear of the loop's crossover
 xm3a e2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm3c d2 vcasp e2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm4a e4 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -23,18 +18,16 @@ xm3d d1 vcasp e1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.
 xm4b e3 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm4d f vcasp e3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * xm4e holds xm4d at the idle level of a, so that both pfet mirrors copy alike however short of
-* drain voltage xm4c runs; with xm4d at about 1.2 v it was 5 % apart from xm4c at ff_hot
-xm4e d5 vcp f vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ denser than xpd2, as a idles above n1
+* drain voltage xm4c runs. it is xmcp at three times its current
+xm4e d5 vcp f vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xm5 e5 d5 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm5c d5 vcasn e5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6 e6 d5 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm6c b vcasn e6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gates
-* vcasp follows a over corners: xpc1 is xmp at half its length, and xpc2 at about an eighth of
-* the cascodes' current density splits the room under a about evenly between xm4a and xm4c. with
-* xpc2 at w=48, xm4a kept only 70 mv at ff_hot and its triode conductance cut the gain into a
-* to a third
+* vcasp follows a over corners. xpc1 is xmp at half its length, and xpc2 at about an eighth of
+* the cascodes' current density splits the room under a evenly between xm4a and xm4c
 xpc1 nc nc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpc2 vcasp vcasp nc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmcaspi vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.25 ua
@@ -43,43 +36,38 @@ xmcasn vcasn vcasn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 p
 xmcasni vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * floating class-ab control
-xmcp b vcp a vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* xmcp and xpd2 are wide, so that vcp leaves xmsp in saturation at ss_cold. l=1 keeps
+* xmcp's leakage small in power-down, where it holds the full supply
+xmcp b vcp a vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmcn a vcn b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* translinear stacks, 2 uA each
-* they set the output idle to about 1.6 ua at tt. at a third of that, the follower's loop gain at
-* idle was 12 at ff_hot, and it lost 8 % of a 10 mvpeak carrier
+* translinear stacks, 2 uA each, for an output idle of about 1.7 ua at tt
+* a lower idle leaves the follower too little loop gain for a 10 mvpeak carrier at ff_hot
 xmsp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd2 vcp vcp n1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd2 vcp vcp n1 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xpd1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmsn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnd2 vcn vcn n2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd1 n2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * output devices
-* l=8 on xmp and xmpz, since at l=4 the idle pfet copy, with z 0.55 v under x, sourced about
-* 13 na more than xmp over the sinking half at 10 mvpeak
+* l=8 on xmp and xmpz, so that the idle pfet copy, with z far under x, sources little more than xmp
 xmp x a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* w=64 l=4 on xmn, xmnz and xnd1 for the z headroom at ss_cold: at w=16 l=2 the copy fell 1 %
-* under its saturation line at 0.22 v of drain, and nz bottoms out near 0.17 v at 15 ua
+* w=64 l=4 on xmn, xmnz and xnd1 for the nfet copy's knee at ss_cold, where nz falls to 0.17 v
 xmn nd b vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * replica of the steering nfet diode, so xmn works at the drain voltage of xmnz
 xdr x x nd vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * z copies
-* xcn holds xmnz near the drain voltage of xmn while z sits on the pfet diode, 0.65 v above nd.
-* without it the idle copy sank about 45 na more than xmn over the sourcing half at 10 mvpeak.
-* in the sinking half z lies under nd and xcn is in triode. its gate is on sg rather than x, so
-* that its gate drive does not fall with x at 15 ua. every um of width adds charge that z must
-* swing at each crossing, about 0.03 % of the 10 mv mean. w=20 rather than 14 sets nz a few mv
-* above nd at idle, so that the nfet copy takes up the pfet copy's idle excess while z idles 0.1 v
-* under x. at w=14 the shunt current reached 10.2 na at ff_hot
+* xcn holds xmnz near the drain voltage of xmn while z sits on the pfet diode, and is in triode in
+* the sinking half. its gate is on sg, so that its drive does not fall with x at 15 ua. w=40 sets
+* nz above nd at idle, so that the nfet copy takes up the pfet copy's idle excess
 xmpz z a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmnz nz b vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xcn z sg nz vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcn z sg nz vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * compensation
 xcca x a sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xccb x b sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xccb x b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * power-down
 xsa a en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -104,22 +104,22 @@ xbase1 t0 b1 vss sky130_fd_pr__res_high_po_5p73 l=39.46
 xbase2 b1 b2 vss sky130_fd_pr__res_high_po_5p73 l=39.46
 xbase3 b2 b3 vss sky130_fd_pr__res_high_po_5p73 l=39.46
 xbase4 b3 bottom vss sky130_fd_pr__res_high_po_5p73 l=39.46
-* steps of 0.01 r, mostly head resistance
-xstep1 t1 t0 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep2 t2 t1 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep3 t3 t2 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep4 t4 t3 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep5 t5 t4 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep6 t6 t5 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep7 t7 t6 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep8 t8 t7 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep9 t9 t8 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep10 t10 t9 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep11 t11 t10 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep12 t12 t11 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep13 t13 t12 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep14 t14 t13 vss sky130_fd_pr__res_high_po_5p73 l=0.49
-xstep15 top t14 vss sky130_fd_pr__res_high_po_5p73 l=0.49
+* steps of 0.01 r, mostly head resistance. l=0.51 is the shortest body that magic passes
+xstep1 t1 t0 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep2 t2 t1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep3 t3 t2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep4 t4 t3 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep5 t5 t4 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep6 t6 t5 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep7 t7 t6 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep8 t8 t7 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep9 t9 t8 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep10 t10 t9 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep11 t11 t10 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep12 t12 t11 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep13 t13 t12 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep14 t14 t13 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xstep15 top t14 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 .ends tap_string
 
 .subckt tap_select vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 y
@@ -141,7 +141,7 @@ xbit2b vdd vss b2 b3 c1 s2 s2b trim_mux2
 xbit3 vdd vss c0 c1 y s3 s3b trim_mux2
 .ends tap_select
 
-.subckt output_pair vdd vss en vbn vbp vref sg x3 x4 trim3 trim2 trim1 trim0 outp outn
+.subckt output_pair vdd vss en vbn vbp vref vrefp sg x3 x4 trim3 trim2 trim1 trim0 outp outn
 * enable and trim inverters
 xinven vdd vss en enb trim_inverter
 xinv3 vdd vss trim3 trim3b trim_inverter
@@ -154,9 +154,10 @@ xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ccii3 sinks i3, z+ to the r6 string
-xccii3 vdd vss en enb vbn vbp vref x3 x3 drive3 top6 conveyor_sink
-* z- of ccii3 is a copy into a sourcing conveyor held at vref, so that the copy sees the
-* master's drain voltage and both halves reach the r5 string through identical sourcing copies
+xccii3 vdd vss en enb vbn vbp vrefp x3 x3 drive3 top6 conveyor_sink
+* z- of ccii3 is a copy into a sourcing conveyor, so that both halves reach the r5 string
+* through identical sourcing copies. the cascodes give the copy its master's drain voltage although
+* x3 sits at vrefp
 * cascoded as in the conveyors
 xcopy3 low3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcascode3 hold3 cascode3 low3 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -8,7 +8,7 @@ from measure.cycles import MeasurementError
 from measure.waveform import read, resample
 
 TAIL_NEED = 0.15     # least drain voltage of a tail source, V
-VST_WINDOW = 0.030   # vst within 30 mV of vref
+VST_WINDOW = 0.030   # each diode level within 30 mV of its reference
 TRIM_CURRENT = 1e-6  # drawn through the selected trim path by the bench
 IDLE = (3e-6, 5e-6)  # carrier off, before the 150 mVpeak step
 CYCLE = (15e-6, 35e-6)
@@ -24,13 +24,21 @@ Z_DEVICES = {
 }
 N_TAILS = ["v(xdut.xinput.xccii1.tail)", "v(xdut.xinput.xccii2.tail)", "v(xdut.xsteer.xdrv.tail)",
            "v(xdut.xoutput.xccii4.tail)", "v(xdut.xoutput.xturn3.tail)"]
-P_TAILS = ["v(xdut.xoutput.xccii3.tail)", "v(xdut.xoutput.xturn4.tail)"]
+P_TAILS = ["v(xdut.xoutput.xccii3.tail)", "v(xdut.xoutput.xturn4.tail)", "v(xdut.xsteer.xdrvp.tail)"]
 PAIRS = [(f"v(xdut.xinput.xccii{k}.{drain})", f"v(xdut.xinput.xccii{k}.tail)",
           f"@m.xdut.xinput.xccii{k}.{device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]")
          for k in (1, 2) for drain, device in (("d1", "xm1"), ("d2", "xm2"))]
 SHUNTS = [(f"@m.xdut.xinput.xccii{k}.xmpz.msky130_fd_pr__pfet_01v8_lvt[id]",
            f"@m.xdut.xinput.xccii{k}.xmnz.msky130_fd_pr__nfet_01v8_lvt[id]") for k in (1, 2)]
-OTHERS = ["v(xdut.vref)", "v(xdut.xsteer.vst)"]
+LEVELS = [("v(xdut.xsteer.vst)", "v(xdut.vref)"), ("v(xdut.xsteer.vstp)", "v(xdut.vrefp)")]
+OTHERS = [node for pair in LEVELS for node in pair]
+# translinear stacks' current sources: drain node, whether it is a pfet, saturation voltage
+STACKS = [(f"v(xdut.xinput.xccii{k}.{node})", pfet,
+           f"@m.xdut.xinput.xccii{k}.{device}.msky130_fd_pr__{kind}[vdsat]")
+          for k in (1, 2) for node, pfet, device, kind in (("vcp", False, "xmsp", "nfet_01v8"),
+                                                           ("vcn", True, "xmsn", "pfet_01v8"))]
+# source-well junction of d1, forward biased by its drop while it conducts
+JUNCTION = "@m.xdut.xsteer.xd1.msky130_fd_pr__pfet_01v8_lvt[ibs]"
 
 
 def knee(vds, current, vds_master, span=0.3):
@@ -80,6 +88,7 @@ def measure(argv):
 
     names = ["v(vdd)"] + OTHERS + N_TAILS + P_TAILS + [name for pair in PAIRS for name in pair]
     names += [name for pair in SHUNTS for name in pair]
+    names += [name for stack in STACKS for name in (stack[0], stack[2])] + [JUNCTION]
     names += sorted({node for _, _, nodes in Z_DEVICES.values() for node in nodes})
     for name, _, _ in Z_DEVICES.values():
         names += [f"v(r{name[1:]})", f"v({name})", f"i(v{name})"]
@@ -100,8 +109,12 @@ def measure(argv):
     figures.append(("tail_mv", (min(tails) - TAIL_NEED) * 1e3))
     drains = [np.min(cycle[drain] - cycle[tail] - np.abs(cycle[vdsat])) for drain, tail, vdsat in PAIRS]
     figures.append(("drain_mv", min(drains) * 1e3))
-    figures.append(("vst_mv", (VST_WINDOW - np.max(np.abs(cycle["v(xdut.xsteer.vst)"]
-                                                          - cycle["v(xdut.vref)"]))) * 1e3))
+    figures.append(("vst_mv", (VST_WINDOW - max(np.max(np.abs(cycle[level] - cycle[reference]))
+                                                for level, reference in LEVELS)) * 1e3))
+    stacks = [np.min((vdd - cycle[drain] if pfet else cycle[drain]) - np.abs(cycle[vdsat]))
+              for drain, pfet, vdsat in STACKS]
+    figures.append(("stack_mv", min(stacks) * 1e3))
+    figures.append(("junction_na", float(np.max(np.abs(cycle[JUNCTION]))) * 1e9))
     # net current of the two z copies into a diode node at idle, which a diode must take
     # ngspice gives both drain currents as magnitudes here, the pfet's into z and the nfet's out
     shunts = [abs(np.mean(idle[p] - idle[n])) for p, n in SHUNTS]

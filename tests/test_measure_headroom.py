@@ -15,8 +15,8 @@ KNEES = {name: scale * np.arctanh(0.99) for name, scale in SCALES.items()}
 GATES = {"i1": 0.6, "i2": 0.7, "o1": 0.65, "o2": 0.75}
 
 
-def record(path, z_lows=(0.30, 0.40), p_tail=1.5, vst_error=0.010, shunts=((100e-9, 93e-9),
-           (50e-9, 54e-9)), drop=None):
+def record(path, z_lows=(0.30, 0.40), p_tail=1.5, vst_error=0.010, vstp_error=0.004,
+           shunts=((100e-9, 93e-9), (50e-9, 54e-9)), stack_drains=(0.25, 0.30), junction=-4e-9, drop=None):
     t = np.arange(0, END + 1e-12, 5e-9)
     flat = np.ones_like(t)
     swing = np.sin(CYCLE * t)
@@ -44,6 +44,15 @@ def record(path, z_lows=(0.30, 0.40), p_tail=1.5, vst_error=0.010, shunts=((100e
     cols[headroom.PAIRS[2][0]] = 0.62 * flat   # xccii2.d1: 0.62 - 0.40 - 0.1 = 120 mV
     cols["v(xdut.vref)"] = 0.8 * flat
     cols["v(xdut.xsteer.vst)"] = 0.8 + vst_error * np.where(t > 20e-6, 1.0, 0.2) * flat
+    cols["v(xdut.vrefp)"] = 0.65 * flat
+    cols["v(xdut.xsteer.vstp)"] = 0.65 + vstp_error * np.where(t > 25e-6, 1.0, 0.2) * flat
+    # stacks: vcp of each conveyor 0.25 v and 0.30 v over vss at its lowest, vcn 0.4 v under vdd
+    for k, (drain, pfet, vdsat) in enumerate(headroom.STACKS):
+        low = VDD - 0.4 if pfet else stack_drains[k // 2]
+        cols[drain] = np.where(idle, 0.01, low - 0.05 * swing if not pfet else low + 0.05 * swing)
+        cols[vdsat] = 0.12 * flat
+    # the junction current peaks at the positive peak only, with the sign that ngspice gives
+    cols[headroom.JUNCTION] = junction * np.maximum(swing, 0) ** 4
     for (p, n), (ip, i_n) in zip(headroom.SHUNTS, shunts):
         cols[p] = np.where(idle, ip, 5e-6 * (1 + swing))
         cols[n] = np.where(idle, i_n, 5e-6 * (1 - swing))
@@ -81,6 +90,8 @@ def test_known_margins(tmp_path, capsys):
     assert values["tail_mv"] == pytest.approx(100.0, abs=0.01)
     assert values["drain_mv"] == pytest.approx(120.0, abs=0.01)
     assert values["vst_mv"] == pytest.approx(20.0, abs=0.01)
+    assert values["stack_mv"] == pytest.approx((0.25 - 0.05 - 0.12) * 1e3, abs=0.1)
+    assert values["junction_na"] == pytest.approx(4.0, abs=0.01)
     assert values["shunt_na"] == pytest.approx(7.0, abs=0.01)
     assert values["trim_kohm"] == pytest.approx(8.0, abs=0.01)
 
@@ -104,6 +115,29 @@ def test_vst_either_side_of_vref(tmp_path, capsys, error):
     code, values, _ = run(capsys, record(tmp_path / "headroom.txt", vst_error=error))
     assert code == 0
     assert values["vst_mv"] == pytest.approx(18.0, abs=0.01)
+
+
+@pytest.mark.parametrize("vst_error, vstp_error, margin", [(0.004, 0.014, 16.0), (0.014, -0.004, 16.0),
+                                                         (0.004, -0.013, 17.0)])
+def test_worst_diode_level_either_way(tmp_path, capsys, vst_error, vstp_error, margin):
+    code, values, _ = run(capsys, record(tmp_path / "headroom.txt", vst_error=vst_error,
+                                         vstp_error=vstp_error))
+    assert code == 0
+    assert values["vst_mv"] == pytest.approx(margin, abs=0.01)
+
+
+@pytest.mark.parametrize("drains, least", [((0.25, 0.30), 0.25), ((0.30, 0.22), 0.22)])
+def test_worst_stack_in_either_order(tmp_path, capsys, drains, least):
+    code, values, _ = run(capsys, record(tmp_path / "headroom.txt", stack_drains=drains))
+    assert code == 0
+    assert values["stack_mv"] == pytest.approx((least - 0.05 - 0.12) * 1e3, abs=0.1)
+
+
+@pytest.mark.parametrize("junction", [-9e-9, 9e-9])
+def test_junction_current_either_sign(tmp_path, capsys, junction):
+    code, values, _ = run(capsys, record(tmp_path / "headroom.txt", junction=junction))
+    assert code == 0
+    assert values["junction_na"] == pytest.approx(9.0, abs=0.01)
 
 
 @pytest.mark.parametrize("shunts", [((100e-9, 93e-9), (50e-9, 54e-9)), ((50e-9, 54e-9), (93e-9, 100e-9))])
