@@ -25,13 +25,13 @@ xri2 ri2 ri2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=9
 vzi2 zi2 vdd pwl(0 0 35u -1)
 xzi2 zi2 ri2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 iro1 vdd ro1 15u
-xro1 ro1 ro1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xro1 ro1 ro1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vzo1 zo1 0 pwl(0 0 35u 1)
-xzo1 zo1 ro1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xzo1 zo1 ro1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 iro2 ro2 0 15u
-xro2 ro2 ro2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xro2 ro2 ro2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 vzo2 zo2 vdd pwl(0 0 35u -1)
-xzo2 zo2 ro2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xzo2 zo2 ro2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * trim tree alone, every tap on one level that ramps over the output range, 1 ua drawn through
 * the selected path

@@ -249,3 +249,31 @@ the nfet mirror. Wider mirrors and a longer input pair bring it to 3.7 mV in a s
 run. Larger devices (input pair W = 32 um at L = 1 um, nfet mirror L = 2 um) reached 3.1 mV but
 left the input loop 41 deg at ff_hot. Unequal a-side and b-side mirrors put 70 to 130 nA of
 systematic current into both Z nodes.
+
+Output offset from the first-stage mirrors, again
+-------------------------------------------------
+
+After the diode levels were split, the output at Vin = 0 had a sigma of 3.53 mV over 30 samples
+at tt, against 3.4 mV wanted before the output pair is drawn. One 30-sample run for each suspect,
+with that group's devices four times larger in W and L, gave 3.38 mV for the input pair,
+3.39 mV for the nfet mirrors and 2.77 mV for the pfet mirrors. The lower pfet mirror devices are
+now pfet_01v8 in place of pfet_01v8_lvt at the same size, which gave 2.91 mV. At L = 1 um they
+gave 3.05 mV and cut the input loop's margin at ff_hot to 42.3 deg. The mirror poles took the
+input loop to 48.2 deg at ss_cold, and the second-stage Miller capacitor went from 22 um to 26 um
+square, which gives at least 50.4 deg.
+
+Gain of outn across mismatch
+----------------------------
+
+With the trim code chosen on outp, outn's gain error over the 30 trimmed samples at tt spread from
+-3.43 % to 2.50 %. outp and outn reach their strings through different mirror copies in the output
+conveyors, so the copies' mismatch sets the spread. Output devices and copies four times larger
+(nfet W = 32 um, L = 4 um) gave -1.35 % to 1.27 %, but their gate area on the first-stage node
+took the output loops at idle to 30.9 deg at ff_hot. Doubling L alone gave 40.3 deg. The same gate
+area at half the width and twice the length (nfet W = 8 um, L = 4 um) matches as well in moderate
+inversion and gave -1.39 % to 1.54 %, with 41.8 deg, and the pfet copy at W = 16 um fell 2 mV under
+its knee at ss_cold. The pfet devices are now W = 24 um, L = 4 um. A nulling resistor twice as long
+brought the idle loops back but cut the sourcing conveyor at its 15 uA peak to 36.6 deg. The
+nulling resistors 1.25 times longer and the Miller capacitors 1.3 times larger give 58.2 deg at
+ff_hot.
+

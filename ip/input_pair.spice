@@ -7,15 +7,15 @@ xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 xm1 d1 y tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 d2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * mirrors into a and out of b, low-voltage cascoded for first-stage gain
-* a idles only 0.25 v under vdd at ff_hot, so the pfet mirrors run near weak inversion. l=0.5 on
-* the lower devices keeps the mirror poles clear of the loop's crossover
-xm3a e2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* the lower pfets are pfet_01v8, which matches about twice as well as the lvt device and sets
+* most of the output offset. l=0.5 keeps the mirror poles clear of the loop's crossover
+xm3a e2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm3c d2 vcasp e2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm4a e4 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xm4a e4 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm4c a vcasp e4 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm3b e1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xm3b e1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm3d d1 vcasp e1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm4b e3 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xm4b e3 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm4d f vcasp e3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * xm4e holds xm4d at the idle level of a, so that both pfet mirrors copy alike however short of
 * drain voltage xm4c runs. it is xmcp at three times its current
@@ -67,7 +67,7 @@ xcn z sg nz vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 
 
 * compensation
 xcca x a sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xccb x b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xccb x b sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * power-down
 xsa a en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -22,19 +22,19 @@ xbiassource cascode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 
 xbiasdiode cascode cascode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output and z copy, cascoded
-* z idles at sg, 0.1 V above x, where the bare copy sank 20 nA more than xout. The cascodes
-* hold both drains at the same voltage wherever z is.
-xout lowx drive vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* l=4 for matching, since outn and outp reach their strings through different copies
+* the cascodes hold both drains at the same voltage, although z idles at sg and x below it
+xout lowx drive vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xoutcascode x cascode lowx vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcopy lowz drive vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcopy lowz drive vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcopycascode z cascode lowz vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * quiescent cancel, same stack
 xcancel1 cancel vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcancel2 z vbp cancel vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * miller with nulling resistor
-xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=30
+xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=38
 
 * power-down
 xoff1 drive enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -66,18 +66,19 @@ xbiassink cascode vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd
 xbiasdiode cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output and z copy, cascoded as in conveyor_sink
-* lvt because pfet_01v8 needs 1.3 V of gate drive at ss_cold
-xout highx drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* lvt because pfet_01v8 needs 1.3 V of gate drive at ss_cold, l=4 as in conveyor_sink, w=24 for
+* the copy's knee at ss_cold
+xout highx drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xoutcascode x cascode highx vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xcopy highz drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcopy highz drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcopycascode z cascode highz vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * quiescent cancel, same stack
 xcancel1 cancel vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcancel2 z vref cancel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller with nulling resistor
-xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=40
+xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * power-down
 xoff1 drive en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,7 +160,7 @@ xccii3 vdd vss en enb vbn vbp vrefp x3 x3 drive3 top6 conveyor_sink
 * through identical sourcing copies. the cascodes give the copy its master's drain voltage although
 * x3 sits at vrefp
 * cascoded as in the conveyors
-xcopy3 low3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcopy3 low3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcascode3 hold3 cascode3 low3 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xbiassource3 cascode3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbiasdiode3 cascode3 cascode3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -170,7 +171,7 @@ xturn3 vdd vss en enb vbn vbp vref hold3 hold3 turn3 top5 conveyor_source
 * ccii4 sources i4, z+ to the r5 string
 xccii4 vdd vss en enb vbn vbp vref x4 x4 drive4 top5 conveyor_source
 * z- of ccii4, mirrored the same way into a sinking conveyor
-xcopy4 high4 drive4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcopy4 high4 drive4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcascode4 hold4 cascode4 high4 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xbiassink4 cascode4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbiasdiode4 cascode4 cascode4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
