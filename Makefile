@@ -2,7 +2,7 @@
 PYTHON ?= python3
 TRIM_LOG = build/signoff/rectifier.sim.trim100/spec/trim100/tt/command.log
 
-.PHONY: all demo test trim
+.PHONY: all demo test trim crossings
 
 all: demo
 
@@ -21,6 +21,10 @@ doc/demo.png: benches/demo.sp ip/*.spice benches/coil.spice benches/fixture.spic
 trim:
 	signoff sim signoff/rectifier.toml trim100 --corner tt --samples 0
 	$(PYTHON) -m measure.trim100 --write ip/trim_code.spice --log $(TRIM_LOG)
+
+# the shortest bench of each block at the crossings of the specification's ranges, outside ci
+crossings:
+	$(PYTHON) crossings/run.py
 
 # what ci runs: unit tests of the measurements, then the whole sign-off
 test:

@@ -189,12 +189,106 @@ ngspice runs. No fault was found in the gate stopper and shunt.
      - The wake-up is simulated at every corner from the enable edge at four carrier phases.
      - wakeup at every corner
 
+Review of the layout and model plans
+------------------------------------
+
+A reviewer given the specification, the plan and the built project read the plans for the drawn
+output pair and the model, ran two decks through signoff with a stand-in for the drawn block, and
+ran nine single-device operating points. Four of its findings concern the work below. Finding 13
+concerns the model and is listed with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A drawn output pair is replaced by one flat extracted subcircuit. The decks that use its
+       helper subcircuits (headroom: tap_select and trim_inverter, stability: the conveyors and
+       tap_string) then stop with an unknown subcircuit, and probes under the output pair are not
+       renamed.
+     - critical
+     - The decks are to include the output pair's file for its helpers and instantiate blocks at
+       their own top level where a probe must reach inside the drawn block. The output conveyors'
+       open-loop margin stays on schematic copies, with a closed-loop figure on the extracted
+       netlist, and the wire loads leave the schematic in the change that adds the layout.
+     - not built yet, listed as open in signoff/pending
+   * - 11
+     - A planted layout fault that only patches the script leaves the built GDS as it was, and a
+       device moved off its centroid changes neither DRC nor LVS.
+     - major
+     - The layout fault is to sit in the output pair's own configuration with a build step that
+       remakes the GDS in the fault's copy, and to change connectivity.
+     - not built yet, listed as open in signoff/pending
+   * - 12
+     - D1's source-well junction, forward biased by the diode drop, carried 61 nA at the 15 uA
+       peak at ss, 85 C, a corner that no locked row runs.
+     - major
+     - The wells of D1 and D4 sit on vst, above their cathodes, which leaves 0.93 nA at ss, 85 C.
+       The junction current is printed by the headroom bench at every corner and at 85 C on the
+       slow and typical corners, against 15 nA (0.1 % of the peak).
+     - headroom_junction, headroom_junction_hot, the crossings file (slow and hot)
+   * - 14
+     - Extraction deals new mismatch draws, and offset_mismatch had 0.2 mV of margin.
+     - major
+     - pfet_01v8 first-stage mirrors bring the sigma to 2.88 mV over 30 samples at tt on the
+       schematic. The check of both mismatch rows with the extracted output pair waits for the
+       layout.
+     - offset_mismatch; the extracted check is listed as open
+
+Review of the diode levels and matching changes
+-----------------------------------------------
+
+The design split the diode levels, moved the pfet diodes' wells to vst, added a second level
+driver, widened the class-AB control devices, made the first-stage pfet mirrors pfet_01v8 and
+lengthened the output conveyors' devices. One reviewer was given the specification, the plan and
+a description of these changes, and worked the cases by hand with about ten single-device decks of
+its own. It did not see the netlists, so two of its cases assumed devices that the design does not
+have. Each was checked against the netlist and the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With x3 at vrefp (0.67 V at ss_cold) an nfet input pair in CCII3 leaves its tail under
+       0.15 V, and the tail mirror loses 5 to 7 % of its current.
+     - major
+     - None needed. CCII3 has a pfet_01v8_lvt input pair, whose tail sits under vdd, and the
+       nfet-pair conveyors stay at vref. The least tail margin is 26.7 mV at ss_cold.
+     - headroom_tails
+   * - 2
+     - With its master at x3 = 0.63 V and its copies near 0.9 V, CCII3's copies read 0.5 to
+       0.6 % high against CCII4's, which would use the whole Z- against Z+ share of the
+       half-cycle balance.
+     - minor
+     - None needed. Every output device and copy sits under a cascode whose gate is common to
+       the group, so the copies see their master's drain voltage. The halves agree within 0.89 %
+       at every corner.
+     - fullwave, fullwave_tt
+   * - 3
+     - The class-AB control devices at W = 64 um hold the full supply in power-down and leak
+       77 nA each at ff, 85 C, which takes the power-down current past the plan's 200 nA share
+       and puts an lvt device between the rails.
+     - minor
+     - Accepted. The power-down current is 193 nA at ff_hot against 500 nA. A series switch
+       gated by en would add a device in the class-AB loop.
+     - powerdown_current
+
 Later departures from the plan
 ------------------------------
 
-Two sizes left the plan after the review above, and neither was reviewed again. The input
-conveyors' output stages and Z copies idle near 1.6 uA at tt and 2.4 uA at ff_hot, against the
-plan's 0.5 uA or less, because at 0.5 uA the follower's loop gain at idle was too low for the
-10 mV mean at ff_hot. The plan's reason for the bound, the idle copies' shunt current into a diode
-node, is held by headroom_shunt (10 nA). D1 and D4 are W/L = 30 rather than about 20, for the
-half-cycle balance at ss_cold, and their leakage is held by mean_10mv at ff_hot.
+The input conveyors' output stages and Z copies idle near 1.7 uA at tt and 2.5 uA at ff_hot,
+against the plan's 0.5 uA or less, because at 0.5 uA the follower's loop gain at idle was too low
+for the 10 mV mean at ff_hot. The plan's reason for the bound, the idle copies' shunt current into
+a diode node, is held by headroom_shunt (10 nA). This size was not reviewed again. The diode
+levels, the wells of D1 and D4 on vst and their size of W/L = 48 were reviewed as above.

@@ -175,7 +175,11 @@ supply and left vcp at 0.033 V, with the stack's current source in triode. xpd2 
 widened together, so that the idle current stays the same. At W = 16 um the margin was -11 mV, at
 W = 32 um, L = 0.5 um it was 100 mV, but xmcp then holds the full supply in power-down and leaked
 0.44 uA per conveyor at ff_hot, which took the power-down current to 958 nA. At W = 64 um,
-L = 1 um the margin is 39 mV and the power-down current 230 nA.
+L = 1 um the margin was 39 mV at ss_cold and the power-down current 230 nA. At the crossing of
+slow transistors with low resistors the bias current rises and the margin fell to -2.9 mV. xmcp
+and xpd2 are now W = 128 um, and an nfet switch on en in series with xmcp opens its path in
+power-down. The margin is 21.5 mV at that crossing and 68 mV at ss_cold, and the power-down
+current 41 nA at ff_hot.
 
 Idle shunt after the diode levels were split
 --------------------------------------------

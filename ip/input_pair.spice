@@ -19,7 +19,7 @@ xm4b e3 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.5
 xm4d f vcasp e3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * xm4e holds xm4d at the idle level of a, so that both pfet mirrors copy alike however short of
 * drain voltage xm4c runs. it is xmcp at three times its current
-xm4e d5 vcp f vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58
+xm4e d5 vcp f vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 ad=111.36 as=111.36 pd=768.58 ps=768.58
 xm5 e5 d5 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm5c d5 vcasn e5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6 e6 d5 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -36,15 +36,16 @@ xmcasn vcasn vcasn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 p
 xmcasni vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * floating class-ab control
-* xmcp and xpd2 are wide, so that vcp leaves xmsp in saturation at ss_cold. l=1 keeps
-* xmcp's leakage small in power-down, where it holds the full supply
-xmcp b vcp a vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* xmcp and xpd2 are wide, so that vcp leaves xmsp in saturation at ss with low resistors
+* xmcs opens xmcp's path in power-down, where xmcp would hold the whole supply and leak
+xmcp bs vcp a vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 xmcn a vcn b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs b en bs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * translinear stacks, 2 uA each, for an output idle of about 1.7 ua at tt
 * a lower idle leaves the follower too little loop gain for a 10 mvpeak carrier at ff_hot
 xmsp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd2 vcp vcp n1 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xpd2 vcp vcp n1 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 xpd1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmsn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnd2 vcn vcn n2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
