@@ -2,7 +2,7 @@
 PYTHON ?= python3
 TRIM_LOG = build/signoff/rectifier.sim.trim100/spec/trim100/tt/command.log
 
-.PHONY: all demo test trim crossings
+.PHONY: all demo test trim crossings layout
 
 all: demo
 
@@ -26,11 +26,33 @@ trim:
 crossings:
 	$(PYTHON) crossings/run.py
 
-# what ci runs: unit tests of the measurements, then the whole sign-off
-test:
+# the drawn output pair, and its schematic for lvs without the wire estimates that the
+# extraction replaces
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/output_pair.gds build/layout/output_pair.spice
+
+build/layout/output_pair.gds: layout/output_pair.py
+	$(KLAYOUT_PYTHON) layout/output_pair.py
+
+build/layout/output_pair.spice: ip/output_pair.spice
+	mkdir -p build/layout
+	grep -v '^cwire' $< > $@
+
+doc/output_pair.png: build/layout/output_pair.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
+# what ci runs: unit tests of the measurements, the layout, then the whole sign-off of every
+# configuration in signoff/
+CONFIGURATIONS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: layout
 	$(PYTHON) -m pytest -q tests
-	@start=$$(date +%s); status=0; \
-	signoff run signoff/rectifier.toml || status=$$?; \
-	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	@status=0; \
+	for configuration in $(CONFIGURATIONS); do \
+	  start=$$(date +%s); \
+	  signoff run $$configuration || status=1; \
+	  echo "signoff run $$configuration wall time: $$(( $$(date +%s) - start )) s"; \
+	done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$status
