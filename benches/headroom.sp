@@ -1,6 +1,8 @@
 headroom margins of the plan's headroom table over a 150 mvpeak cycle
 .include ip/trim_code.spice
 .include ip/rectifier.spice
+* the trim tree and inverters for the trim path, which a drawn output pair does not bring
+.include ip/output_pair.spice
 .include benches/coil.spice
 .include benches/fixture.spice
 
@@ -53,8 +55,8 @@ set wr_vecnames
 * the output copies' drains, and the input nfet copies' drains, lie under their cascodes
 save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
 + v(xdut.xinput.xccii1.nz) v(xdut.xinput.xccii2.nz)
-+ v(xdut.x3) v(xdut.x4) v(xdut.xoutput.xccii3.lowz) v(xdut.xoutput.xturn4.lowz) v(xdut.xoutput.low3)
-+ v(xdut.xoutput.xccii4.highz) v(xdut.xoutput.xturn3.highz) v(xdut.xoutput.high4)
++ v(xdut.x3) v(xdut.x4) v(xdut.xoutput.copy3) v(xdut.xoutput.copyturn4) v(xdut.xoutput.low3)
++ v(xdut.xoutput.copy4) v(xdut.xoutput.copyturn3) v(xdut.xoutput.high4)
 + v(xdut.xinput.xccii1.tail) v(xdut.xinput.xccii1.d1) v(xdut.xinput.xccii1.d2)
 + v(xdut.xinput.xccii2.tail) v(xdut.xinput.xccii2.d1) v(xdut.xinput.xccii2.d2)
 + v(xdut.xsteer.xdrv.tail) v(xdut.xsteer.xdrvp.tail) v(xdut.vrefp) v(xdut.xsteer.vstp)
@@ -62,8 +64,8 @@ save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
 + @m.xdut.xinput.xccii1.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xinput.xccii1.xmsn.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xinput.xccii2.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xinput.xccii2.xmsn.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsteer.xd1.msky130_fd_pr__pfet_01v8_lvt[ibs]
-+ v(xdut.xoutput.xccii3.tail) v(xdut.xoutput.xccii4.tail)
-+ v(xdut.xoutput.xturn3.tail) v(xdut.xoutput.xturn4.tail)
++ v(xdut.xoutput.tail3) v(xdut.xoutput.tail4)
++ v(xdut.xoutput.tailturn3) v(xdut.xoutput.tailturn4)
 + @m.xdut.xinput.xccii1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xinput.xccii1.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xinput.xccii2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -76,8 +78,8 @@ save v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
 tran 5n 35u 0 10n
 wrdata headroom.txt v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut.xsteer.vst)
 + v(xdut.xinput.xccii1.nz) v(xdut.xinput.xccii2.nz)
-+ v(xdut.x3) v(xdut.x4) v(xdut.xoutput.xccii3.lowz) v(xdut.xoutput.xturn4.lowz) v(xdut.xoutput.low3)
-+ v(xdut.xoutput.xccii4.highz) v(xdut.xoutput.xturn3.highz) v(xdut.xoutput.high4)
++ v(xdut.x3) v(xdut.x4) v(xdut.xoutput.copy3) v(xdut.xoutput.copyturn4) v(xdut.xoutput.low3)
++ v(xdut.xoutput.copy4) v(xdut.xoutput.copyturn3) v(xdut.xoutput.high4)
 + v(xdut.xinput.xccii1.tail) v(xdut.xinput.xccii1.d1) v(xdut.xinput.xccii1.d2)
 + v(xdut.xinput.xccii2.tail) v(xdut.xinput.xccii2.d1) v(xdut.xinput.xccii2.d2)
 + v(xdut.xsteer.xdrv.tail) v(xdut.xsteer.xdrvp.tail) v(xdut.vrefp) v(xdut.xsteer.vstp)
@@ -85,8 +87,8 @@ wrdata headroom.txt v(in) v(sg) v(vdd) v(xdut.z1) v(xdut.z2) v(xdut.vref) v(xdut
 + @m.xdut.xinput.xccii1.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xinput.xccii1.xmsn.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xinput.xccii2.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xinput.xccii2.xmsn.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsteer.xd1.msky130_fd_pr__pfet_01v8_lvt[ibs]
-+ v(xdut.xoutput.xccii3.tail) v(xdut.xoutput.xccii4.tail)
-+ v(xdut.xoutput.xturn3.tail) v(xdut.xoutput.xturn4.tail)
++ v(xdut.xoutput.tail3) v(xdut.xoutput.tail4)
++ v(xdut.xoutput.tailturn3) v(xdut.xoutput.tailturn4)
 + @m.xdut.xinput.xccii1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xinput.xccii1.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xinput.xccii2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

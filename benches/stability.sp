@@ -1,5 +1,7 @@
 loop gain of the conveyors, opened at the inverting gate
 .include ip/rectifier.spice
+* the output conveyors and strings for the open loops, which a drawn output pair does not bring
+.include ip/output_pair.spice
 .param vin = 0
 * the current that the same input carries through each output conveyor, 1 na at idle
 .param iload = {abs(vin)/10k + 1n}
@@ -70,7 +72,7 @@ vinjectstp injectstp 0 dc 0 ac 0
 
 * output conveyors open at fb, each with the x load that it has in the macro
 * ccii3 sinks the current that d1 brings from a diode node
-xs3 vdd 0 en enb vbn vbp vrefp xs3 fbs3 ds3 zs3 conveyor_sink
+xs3 vdd 0 en enb vbn vbp vrefp xs3 fbs3 ds3 zs3 cs3 ts3 conveyor_sink
 lbreaks3 xs3 fbs3 1g
 cinjects3 fbs3 injects3 1
 vinjects3 injects3 0 dc 0 ac 0
@@ -80,7 +82,7 @@ cns3 ns3 0 100f
 cxs3 xs3 0 20f
 xrs3 zs3 sg s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s3t6 s3t7 s3t8 s3t9 s3t10 s3t11 s3t12 s3t13 s3t14 0 tap_string
 * ccii4 sources the current that d3 takes to a diode node
-xs4 vdd 0 en enb vbn vbp vref xs4 fbs4 ds4 zs4 conveyor_source
+xs4 vdd 0 en enb vbn vbp vref xs4 fbs4 ds4 zs4 cs4 ts4 conveyor_source
 lbreaks4 xs4 fbs4 1g
 cinjects4 fbs4 injects4 1
 vinjects4 injects4 0 dc 0 ac 0
@@ -90,7 +92,7 @@ cns4 ns4 0 100f
 cxs4 xs4 0 20f
 xrs4 zs4 sg s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s4t6 s4t7 s4t8 s4t9 s4t10 s4t11 s4t12 s4t13 s4t14 0 tap_string
 * turning conveyor of ccii3's z-, fed by its copy device and cancel stack
-xt3 vdd 0 en enb vbn vbp vref xt3 fbt3 dt3 zt3 conveyor_source
+xt3 vdd 0 en enb vbn vbp vref xt3 fbt3 dt3 zt3 ct3 tt3 conveyor_source
 lbreakt3 xt3 fbt3 1g
 cinjectt3 fbt3 injectt3 1
 vinjectt3 injectt3 0 dc 0 ac 0
@@ -98,7 +100,7 @@ it3 xt3 0 dc {iload}
 xct3 xt3 0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrt3 zt3 sg t3t0 t3t1 t3t2 t3t3 t3t4 t3t5 t3t6 t3t7 t3t8 t3t9 t3t10 t3t11 t3t12 t3t13 t3t14 0 tap_string
 * turning conveyor of ccii4's z-
-xt4 vdd 0 en enb vbn vbp vref xt4 fbt4 dt4 zt4 conveyor_sink
+xt4 vdd 0 en enb vbn vbp vref xt4 fbt4 dt4 zt4 ct4 tt4 conveyor_sink
 lbreakt4 xt4 fbt4 1g
 cinjectt4 fbt4 injectt4 1
 vinjectt4 injectt4 0 dc 0 ac 0

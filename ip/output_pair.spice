@@ -1,6 +1,6 @@
 * output conveyor pair with trimmed load strings
 
-.subckt conveyor_sink vdd vss en enb vbn vbp vref x fb drive z
+.subckt conveyor_sink vdd vss en enb vbn vbp vref x fb drive z lowz tail
 * tail, 1 uA
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pfet pair, so that the nfet mirror rests drive at the gate voltage of xout
@@ -42,7 +42,7 @@ xoff2 load enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xoff3 x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends conveyor_sink
 
-.subckt conveyor_source vdd vss en enb vbn vbp vref x fb drive z
+.subckt conveyor_source vdd vss en enb vbn vbp vref x fb drive z highz tail
 * tail, 1 uA
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin1 load fb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -155,7 +155,9 @@ xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ccii3 sinks i3, z+ to the r6 string
-xccii3 vdd vss en enb vbn vbp vrefp x3 x3 drive3 top6 conveyor_sink
+* each conveyor's z copy drain and tail are named at this level, so that a bench reaches them by
+* the same name in the schematic and in the flat extracted netlist
+xccii3 vdd vss en enb vbn vbp vrefp x3 x3 drive3 top6 copy3 tail3 conveyor_sink
 * z- of ccii3 is a copy into a sourcing conveyor, so that both halves reach the r5 string
 * through identical sourcing copies. the cascodes give the copy its master's drain voltage although
 * x3 sits at vrefp
@@ -166,10 +168,10 @@ xbiassource3 cascode3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.1
 xbiasdiode3 cascode3 cascode3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcancel3a cancel3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcancel3b hold3 vbp cancel3 vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xturn3 vdd vss en enb vbn vbp vref hold3 hold3 turn3 top5 conveyor_source
+xturn3 vdd vss en enb vbn vbp vref hold3 hold3 turn3 top5 copyturn3 tailturn3 conveyor_source
 
 * ccii4 sources i4, z+ to the r5 string
-xccii4 vdd vss en enb vbn vbp vref x4 x4 drive4 top5 conveyor_source
+xccii4 vdd vss en enb vbn vbp vref x4 x4 drive4 top5 copy4 tail4 conveyor_source
 * z- of ccii4, mirrored the same way into a sinking conveyor
 xcopy4 high4 drive4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcascode4 hold4 cascode4 high4 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -177,7 +179,7 @@ xbiassink4 cascode4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 xbiasdiode4 cascode4 cascode4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcancel4a cancel4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcancel4b hold4 vref cancel4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xturn4 vdd vss en enb vbn vbp vref hold4 hold4 turn4 top6 conveyor_sink
+xturn4 vdd vss en enb vbn vbp vref hold4 hold4 turn4 top6 copyturn4 tailturn4 conveyor_sink
 
 * r5 and r6 with tap trees
 xr5 top5 sg p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vss tap_string

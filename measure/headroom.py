@@ -17,14 +17,14 @@ CYCLE = (15e-6, 35e-6)
 Z_DEVICES = {
     "z_in_n_mv": ("zi1", False, ["v(xdut.xinput.xccii1.nz)", "v(xdut.xinput.xccii2.nz)"]),
     "z_in_p_mv": ("zi2", True, ["v(xdut.z1)", "v(xdut.z2)"]),
-    "z_out_n_mv": ("zo1", False, ["v(xdut.xoutput.xccii3.lowz)", "v(xdut.xoutput.xturn4.lowz)",
+    "z_out_n_mv": ("zo1", False, ["v(xdut.xoutput.copy3)", "v(xdut.xoutput.copyturn4)",
                                   "v(xdut.xoutput.low3)"]),
-    "z_out_p_mv": ("zo2", True, ["v(xdut.xoutput.xccii4.highz)", "v(xdut.xoutput.xturn3.highz)",
+    "z_out_p_mv": ("zo2", True, ["v(xdut.xoutput.copy4)", "v(xdut.xoutput.copyturn3)",
                                  "v(xdut.xoutput.high4)"]),
 }
 N_TAILS = ["v(xdut.xinput.xccii1.tail)", "v(xdut.xinput.xccii2.tail)", "v(xdut.xsteer.xdrv.tail)",
-           "v(xdut.xoutput.xccii4.tail)", "v(xdut.xoutput.xturn3.tail)"]
-P_TAILS = ["v(xdut.xoutput.xccii3.tail)", "v(xdut.xoutput.xturn4.tail)", "v(xdut.xsteer.xdrvp.tail)"]
+           "v(xdut.xoutput.tail4)", "v(xdut.xoutput.tailturn3)"]
+P_TAILS = ["v(xdut.xoutput.tail3)", "v(xdut.xoutput.tailturn4)", "v(xdut.xsteer.xdrvp.tail)"]
 PAIRS = [(f"v(xdut.xinput.xccii{k}.{drain})", f"v(xdut.xinput.xccii{k}.tail)",
           f"@m.xdut.xinput.xccii{k}.{device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]")
          for k in (1, 2) for drain, device in (("d1", "xm1"), ("d2", "xm2"))]
