@@ -18,7 +18,7 @@ doc/demo.png: benches/demo.sp ip/*.spice benches/coil.spice benches/fixture.spic
 	$(PYTHON) -m measure.demo --file build/demo/demo.txt --png $@
 
 # the code of the trim search at tt, 27 c, 1.8 v on the nominal netlist, into ip/trim_code.spice
-trim:
+trim: layout
 	signoff sim signoff/rectifier.toml trim100 --corner tt --samples 0
 	$(PYTHON) -m measure.trim100 --write ip/trim_code.spice --log $(TRIM_LOG)
 
@@ -26,18 +26,13 @@ trim:
 crossings:
 	$(PYTHON) crossings/run.py
 
-# the drawn output pair, and its schematic for lvs without the wire estimates that the
-# extraction replaces
+# the drawn output pair
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/output_pair.gds build/layout/output_pair.spice
+layout: build/layout/output_pair.gds
 
 build/layout/output_pair.gds: layout/output_pair.py
 	$(KLAYOUT_PYTHON) layout/output_pair.py
-
-build/layout/output_pair.spice: ip/output_pair.spice
-	mkdir -p build/layout
-	grep -v '^cwire' $< > $@
 
 doc/output_pair.png: build/layout/output_pair.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@

@@ -189,9 +189,4 @@ xr6 top6 sg n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 vss tap_string
 xsel6 vdd vss n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 top6 outn
 + trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b tap_select
 
-* wire estimate
-cwire3 x3 vss 20f
-cwire4 x4 vss 20f
-cwire5 top5 vss 50f
-cwire6 top6 vss 50f
 .ends output_pair
