@@ -212,18 +212,22 @@ concerns the model and is listed with it.
        tap_string) then stop with an unknown subcircuit, and probes under the output pair are not
        renamed.
      - critical
-     - The decks are to include the output pair's file for its helpers and instantiate blocks at
-       their own top level where a probe must reach inside the drawn block. The output conveyors'
-       open-loop margin stays on schematic copies, with a closed-loop figure on the extracted
-       netlist, and the wire loads leave the schematic in the change that adds the layout.
-     - not built yet, listed as open in signoff/pending
+     - The headroom and stability decks include the output pair's file for the trim tree and the
+       conveyors that they use alone. The nets that the headroom bench probes inside the output
+       pair (each conveyor's Z copy drain and tail) are ports named at the output pair's level,
+       so that the schematic and the flat extraction give them the same name. The wire loads
+       left the schematic in the change that added the layout key. The output conveyors'
+       open-loop margins stay on schematic copies.
+     - every headroom and stability row on the extracted netlist; the closed-loop figure on the
+       extracted conveyors is listed as open in signoff/pending
    * - 11
      - A planted layout fault that only patches the script leaves the built GDS as it was, and a
        device moved off its centroid changes neither DRC nor LVS.
      - major
-     - The layout fault is to sit in the output pair's own configuration with a build step that
-       remakes the GDS in the fault's copy, and to change connectivity.
-     - not built yet, listed as open in signoff/pending
+     - The layout fault sits in the output pair's own configuration with a build step that
+       remakes the GDS in the fault's copy. It gives the R5 tap tree two of its inputs in
+       exchanged order, which moves their risers onto the wrong tap tracks.
+     - the fault swapped_r5_taps, caught by LVS
    * - 12
      - D1's source-well junction, forward biased by the diode drop, carried 61 nA at the 15 uA
        peak at ss, 85 C, a corner that no locked row runs.
@@ -235,10 +239,11 @@ concerns the model and is listed with it.
    * - 14
      - Extraction deals new mismatch draws, and offset_mismatch had 0.2 mV of margin.
      - major
-     - pfet_01v8 first-stage mirrors bring the sigma to 2.88 mV over 30 samples at tt on the
-       schematic. The check of both mismatch rows with the extracted output pair waits for the
-       layout.
-     - offset_mismatch; the extracted check is listed as open
+     - pfet_01v8 first-stage mirrors brought the sigma to 2.88 mV over 30 samples at tt on the
+       schematic. With the extracted output pair a 30-sample run gave 2.62 mV, and the trimmed
+       gain errors of outp and outn stayed within -0.50 % to 0.47 % and -1.24 % to 1.24 %.
+     - offset_mismatch, gain_100k_trimmed_mismatch and gain_100k_outn_trimmed_mismatch on the
+       extracted netlist
 
 Review of the diode levels and matching changes
 -----------------------------------------------
