@@ -125,7 +125,8 @@ That run ended in SIGNOFF PASS for signoff/output_pair.toml (DRC, LVS, extractio
 planted layout fault, in 96 s) and in SIGNOFF FAIL for signoff/rectifier.toml after 2027 s, with
 model_agreement open and its planted circuit fault not caught. That fault had narrowed a device
 of the output pair's schematic, which the extracted layout no longer reads. It now narrows the
-input conveyors' pfet Z copy, and `signoff run --only faults` catches it on fullwave_tt. The whole
+input conveyors' pfet Z copy, and the CI run of that change caught it on fullwave_tt, ending in
+SIGNOFF OPEN with model_agreement open (signoff run of signoff/rectifier.toml 2031 s). The whole
 CI took longer than the 30 minutes aimed at, mostly in the stability bench, whose two whole
 macros are now extracted.
 
