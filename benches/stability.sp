@@ -22,9 +22,6 @@ vtrim3 trim3 0 {vdd}
 vtrim0 trim0 0 0
 xbias vdd 0 sg en vbn vbp vref vrefp bias
 
-* an idle macro beside the loops brings in every block
-xmacro vdd 0 sg sg en trim3 trim0 trim0 trim0 outpm outnm rectifier
-
 * input port driven by a test current, biased through a choke at the same levels
 rsgport sgsrc sgport 10
 vport portb sgsrc dc {vin}
@@ -50,8 +47,11 @@ xr2c r2b r2c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr2d r2c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xsteer vdd 0 en vbn vbp vref vrefp z1 z2 x3 x4 steering
 xoutput vdd 0 en vbn vbp vref vrefp sg x3 x4 trim3 trim0 trim0 trim0 outp outn output_pair
-cloadp outp 0 2p
-cloadn outn 0 2p
+* outp and outn unloaded, so that they follow the z currents of the closed loops below
+* closed loops of the output conveyors, which signoff draws and extracts: a current into x3 reaches
+* outn through ccii3 alone, a current out of x4 reaches outp through ccii4 alone
+ix3 0 x3 dc 0 ac 0
+ix4 x4 0 dc 0 ac 0
 
 * vst and vstp drivers open at fb, fed the discarded current of a third conveyor through its diodes
 xccii3 vdd 0 en enb vbn vbp sg y x5 x5 z5 ccii_ab
@@ -61,14 +61,17 @@ xr5c r5b r5c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5d r5c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xd4 vstp vstp z5 vst sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver
+xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver source=120 miller=28
 lbreakst vst fbst 1g
 cinjectst fbst injectst 1
 vinjectst injectst 0 dc 0 ac 0
-xdriverp vdd 0 enb vbn vbp vrefp fbstp vstp vst_sink
+xdriverp vdd 0 enb vbn vbp vrefp fbstp vstp vst_driver source=40 miller=20
 lbreakstp vstp fbstp 1g
 cinjectstp fbstp injectstp 1
 vinjectstp injectstp 0 dc 0 ac 0
+
+* wiring on the output conveyors' x, hold and drive nodes, from the extracted output pair
+.param cx = 100f chold = 135f cdrive = 68f
 
 * output conveyors open at fb, each with the x load that it has in the macro
 * ccii3 sinks the current that d1 brings from a diode node
@@ -76,20 +79,26 @@ xs3 vdd 0 en enb vbn vbp vrefp xs3 fbs3 ds3 zs3 cs3 ts3 conveyor_sink
 lbreaks3 xs3 fbs3 1g
 cinjects3 fbs3 injects3 1
 vinjects3 injects3 0 dc 0 ac 0
+* the gate of ccii3's z- copy, which loads its drive node in the macro
+xgs3 vdd ds3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 is3 vdd ns3 dc {iload}
 xd1 xs3 xs3 ns3 vst sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cns3 ns3 0 100f
-cxs3 xs3 0 20f
+cxs3 xs3 0 {cx}
+cds3 ds3 0 {cdrive}
 xrs3 zs3 sg s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s3t6 s3t7 s3t8 s3t9 s3t10 s3t11 s3t12 s3t13 s3t14 0 tap_string
 * ccii4 sources the current that d3 takes to a diode node
 xs4 vdd 0 en enb vbn vbp vref xs4 fbs4 ds4 zs4 cs4 ts4 conveyor_source
 lbreaks4 xs4 fbs4 1g
 cinjects4 fbs4 injects4 1
 vinjects4 injects4 0 dc 0 ac 0
+* the gate of ccii4's z- copy
+xgs4 0 ds4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 is4 ns4 0 dc {iload}
 xd3 xs4 xs4 ns4 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 cns4 ns4 0 100f
-cxs4 xs4 0 20f
+cxs4 xs4 0 {cx}
+cds4 ds4 0 {cdrive}
 xrs4 zs4 sg s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s4t6 s4t7 s4t8 s4t9 s4t10 s4t11 s4t12 s4t13 s4t14 0 tap_string
 * turning conveyor of ccii3's z-, fed by its copy device and cancel stack
 xt3 vdd 0 en enb vbn vbp vref xt3 fbt3 dt3 zt3 ct3 tt3 conveyor_source
@@ -98,6 +107,8 @@ cinjectt3 fbt3 injectt3 1
 vinjectt3 injectt3 0 dc 0 ac 0
 it3 xt3 0 dc {iload}
 xct3 xt3 0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cxt3 xt3 0 {chold}
+cdt3 dt3 0 {cdrive}
 xrt3 zt3 sg t3t0 t3t1 t3t2 t3t3 t3t4 t3t5 t3t6 t3t7 t3t8 t3t9 t3t10 t3t11 t3t12 t3t13 t3t14 0 tap_string
 * turning conveyor of ccii4's z-
 xt4 vdd 0 en enb vbn vbp vref xt4 fbt4 dt4 zt4 ct4 tt4 conveyor_sink
@@ -106,7 +117,33 @@ cinjectt4 fbt4 injectt4 1
 vinjectt4 injectt4 0 dc 0 ac 0
 it4 vdd xt4 dc {iload}
 xct4 xt4 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+cxt4 xt4 0 {chold}
+cdt4 dt4 0 {cdrive}
 xrt4 zt4 sg t4t0 t4t1 t4t2 t4t3 t4t4 t4t5 t4t6 t4t7 t4t8 t4t9 t4t10 t4t11 t4t12 t4t13 t4t14 0 tap_string
+
+* schematic copies of the same two closed loops, x and fb joined, with the wiring above, the z- copy's
+* gate on drive and the tap tree at code 8 on the string, as in the macro. without the tree they
+* peaked 1 db above the schematic macro
+xc3 vdd 0 en enb vbn vbp vrefp xc3 xc3 dc3 zc3 cc3 tc3 conveyor_sink
+xgc3 vdd dc3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ic3 0 xc3 dc 0 ac 0
+ibc3 vdd nc3 dc 1n
+cxc3 xc3 0 {cx}
+cdc3 dc3 0 {cdrive}
+xd1c xc3 xc3 nc3 vst sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xrc3 zc3 sg c3t0 c3t1 c3t2 c3t3 c3t4 c3t5 c3t6 c3t7 c3t8 c3t9 c3t10 c3t11 c3t12 c3t13 c3t14 0 tap_string
+xselc3 vdd 0 c3t0 c3t1 c3t2 c3t3 c3t4 c3t5 c3t6 c3t7 c3t8 c3t9 c3t10 c3t11 c3t12 c3t13 c3t14 zc3 oc3
++ trim3 trim0 trim0 trim0 trim0 trim3 trim3 trim3 tap_select
+xc4 vdd 0 en enb vbn vbp vref xc4 xc4 dc4 zc4 cc4 tc4 conveyor_source
+xgc4 0 dc4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+ic4 xc4 0 dc 0 ac 0
+ibc4 nc4 0 dc 1n
+cxc4 xc4 0 {cx}
+cdc4 dc4 0 {cdrive}
+xd3c xc4 xc4 nc4 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xrc4 zc4 sg c4t0 c4t1 c4t2 c4t3 c4t4 c4t5 c4t6 c4t7 c4t8 c4t9 c4t10 c4t11 c4t12 c4t13 c4t14 0 tap_string
+xselc4 vdd 0 c4t0 c4t1 c4t2 c4t3 c4t4 c4t5 c4t6 c4t7 c4t8 c4t9 c4t10 c4t11 c4t12 c4t13 c4t14 zc4 oc4
++ trim3 trim0 trim0 trim0 trim0 trim3 trim3 trim3 tap_select
 
 .control
 set wr_singlescale
@@ -119,59 +156,84 @@ foreach level 0 0.15 -0.15
 
   * input
   alter @vinject1[acmag] = 1
-  ac dec 40 1 1g
+  ac dec 20 1 1g
   let t_input = -v(x1)/v(fb1)
   wrdata input_{$level}.txt t_input
   alter @vinject1[acmag] = 0
 
   * vst
   alter @vinjectst[acmag] = 1
-  ac dec 40 1 1g
+  ac dec 20 1 1g
   let t_vst = -v(vst)/v(fbst)
   wrdata vst_{$level}.txt t_vst
   alter @vinjectst[acmag] = 0
 
   * vstp
   alter @vinjectstp[acmag] = 1
-  ac dec 40 1 1g
+  ac dec 20 1 1g
   let t_vstp = -v(vstp)/v(fbstp)
   wrdata vstp_{$level}.txt t_vstp
   alter @vinjectstp[acmag] = 0
 
   * sink
   alter @vinjects3[acmag] = 1
-  ac dec 40 1 1g
+  ac dec 20 1 1g
   let t_sink = -v(xs3)/v(fbs3)
   wrdata sink_{$level}.txt t_sink
   alter @vinjects3[acmag] = 0
 
   * source
   alter @vinjects4[acmag] = 1
-  ac dec 40 1 1g
+  ac dec 20 1 1g
   let t_source = -v(xs4)/v(fbs4)
   wrdata source_{$level}.txt t_source
   alter @vinjects4[acmag] = 0
 
   * turn source
   alter @vinjectt3[acmag] = 1
-  ac dec 40 1 1g
+  ac dec 20 1 1g
   let t_turn_source = -v(xt3)/v(fbt3)
   wrdata turn_source_{$level}.txt t_turn_source
   alter @vinjectt3[acmag] = 0
 
   * turn sink
   alter @vinjectt4[acmag] = 1
-  ac dec 40 1 1g
+  ac dec 20 1 1g
   let t_turn_sink = -v(xt4)/v(fbt4)
   wrdata turn_sink_{$level}.txt t_turn_sink
   alter @vinjectt4[acmag] = 0
 
   * port
   alter @iport[acmag] = 1
-  ac dec 40 1 1g
+  ac dec 20 1 1g
   let z_port = v(port)
   wrdata port_{$level}.txt z_port
   alter @iport[acmag] = 0
+
+  * closed loops at idle, where the open loops keep the least margin: the drawn conveyors and their
+  * schematic copies
+  if $level eq 0
+    alter @ix3[acmag] = 1
+    ac dec 20 1k 1g
+    let h_sink = v(outn)
+    wrdata closed_sink.txt h_sink
+    alter @ix3[acmag] = 0
+    alter @ic3[acmag] = 1
+    ac dec 20 1k 1g
+    let h_sink_copy = v(oc3)
+    wrdata closed_sink_copy.txt h_sink_copy
+    alter @ic3[acmag] = 0
+    alter @ix4[acmag] = 1
+    ac dec 20 1k 1g
+    let h_source = v(outp)
+    wrdata closed_source.txt h_source
+    alter @ix4[acmag] = 0
+    alter @ic4[acmag] = 1
+    ac dec 20 1k 1g
+    let h_source_copy = v(oc4)
+    wrdata closed_source_copy.txt h_source_copy
+    alter @ic4[acmag] = 0
+  end
 end
 .endc
 .end

@@ -281,3 +281,35 @@ brought the idle loops back but cut the sourcing conveyor at its 15 uA peak to 3
 nulling resistors 1.25 times longer and the Miller capacitors 1.3 times larger give 58.2 deg at
 ff_hot.
 
+
+Systematic offset of the vst driver
+-----------------------------------
+
+vst sat 12.6 mV under vref at ff_hot, which left headroom_vst at 15.9 mV against the 20 mV
+wanted. The driver's nfet pair worked into a pfet mirror, whose output rested about 1 V above the
+gate voltage of the nfet output device, and the first stage's finite gain turned that imbalance
+into input offset. The driver now has a pfet pair over an nfet mirror, as the vstp driver already
+had, which rests the mirror near the output device's gate. headroom_vst is 25.2 to 25.9 mV at the
+three corners (schematic, `signoff sim` on the headroom bench), and the vst loop's margin at tt rose
+from 59 to 76 deg.
+
+Output conveyor loops without their copy's gate
+-----------------------------------------------
+
+The open loops of ccii3 and ccii4 in the stability bench lacked the gate of their z- copy (xcopy3,
+xcopy4), which hangs on the drive node in the macro. With it, the idle sourcing loop at ff_hot
+fell from 57.8 to 49.5 deg on the schematic. The open loops now carry that gate.
+
+Drawn output conveyors short of margin
+--------------------------------------
+
+The first closed-loop comparison on the extracted output pair found the drawn ccii3 peaking
+5.90 dB at idle against 3.90 dB for its schematic copy at tt, 2.07 dB above it where the row allows
+1 dB. Removing parts of the extracted netlist one at a time showed about 1.3 dB from wiring
+capacitance, 0.3 dB from the cascode dummies tied to the cascode source, and the rest from the
+extracted devices. The extraction put about 100 fF of wiring on x3 and x4, 130 to 140 fF on hold3
+and hold4, and 67 fF on the drive nodes. With those loads on the open-loop copies, the idle loops
+at ff_hot kept only 42.1 deg (sourcing) and 48.3 deg (sinking). Nulling resistors 1.3 to 2 times
+longer made the sinking loop worse. Miller capacitors of 19 and 22 um square in place of 15 and
+18 um give 64.8 and 58.0 deg at ff_hot with the same loads, and they also cut the 500 kHz gain loss
+at tt from 2.69 % to 2.47 % (schematic). The open-loop copies now carry the extracted loads.

@@ -89,9 +89,7 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * gate stopper and shunt, 10 kohm and 1 pf
-* the followers bootstrap their gates, so the input has a negative real part, and the coil's
-* 100 uh rang with the gate capacitance at 77 mhz after an enable edge. with 0.5 pf the loop that
-* the coil closes through the input kept only 42 deg at tt.
+* the followers bootstrap their gates, so the input has a negative real part that rings the coil
 xrya in ya vss sky130_fd_pr__res_high_po_5p73 l=43.07
 xryb ya yb vss sky130_fd_pr__res_high_po_5p73 l=43.07
 xryc yb yc vss sky130_fd_pr__res_high_po_5p73 l=43.07

@@ -15,9 +15,8 @@ xload2 drive load vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8
 xquiet1 quiet vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xquiet2 x vbp quiet vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* cascode gate, one nfet diode above vss
-* vref as the gate left the copies 0.18 V short of saturation at 15 uA. The diode follows the
-* nfet threshold and holds them at 0.36 to 0.47 V over corners.
+* cascode gate, one nfet diode above vss, which follows the nfet threshold and keeps 0.36 to
+* 0.47 V across the copies over corners
 xbiassource cascode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbiasdiode cascode cascode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -33,7 +32,7 @@ xcancel1 cancel vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=
 xcancel2 z vbp cancel vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * miller with nulling resistor
-xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=38
 
 * power-down
@@ -51,17 +50,13 @@ xin2 drive vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 xload1 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload2 drive load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* quiescent sink, cascoded on vref
-* with both gates on vbn the cancel stack at z sank 17 nA more than this one at x.
-* xquiet1 keeps the gate area that the old stack put on vbn. With a quarter of it the
-* stability bench gave the input port 62 deg at tt in place of 73.
+* quiescent sink, cascoded on vref as the cancel stack at z is
+* xquiet1's large gate steadies vbn, which the input port's loop needs
 xquiet1 quiet vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xquiet2 x vref quiet vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cascode gate, one lvt diode below vdd
-* vref as the gate left xout 0.16 V at idle at ss_cold. This gate follows vdd and the lvt
-* threshold. l=5 leaves the copies 0.4 V at 15 uA at ss_cold and the cascodes 0.15 V above the
-* top of r5.
+* cascode gate, one lvt diode below vdd, so that it follows vdd and the lvt threshold
+* l=5 leaves the copies 0.4 V at 15 uA at ss_cold and the cascodes 0.15 V above the top of r5
 xbiassink cascode vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbiasdiode cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -77,7 +72,7 @@ xcancel1 cancel vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=
 xcancel2 z vref cancel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller with nulling resistor
-xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * power-down

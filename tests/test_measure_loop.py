@@ -106,3 +106,55 @@ def test_port_needs_the_coil(tmp_path, capsys):
     path = port(tmp_path / "port.txt", 2 * math.pi * 1e6)
     code, values, error = run(capsys, "--port", f"m={path}")
     assert code != 0 and values == {} and "--coil" in error
+
+
+def closed(path, zeta, stop=1e9):
+    # second-order closed loop at 1 mhz, whose peak above dc is 1 / (2 zeta sqrt(1 - zeta^2))
+    frequency = np.logspace(3, math.log10(stop), 241)
+    s = 2j * math.pi * frequency
+    wn = 2 * math.pi * 1e6
+    return write(path, frequency, 1e4 * wn**2 / (s**2 + 2 * zeta * wn * s + wn**2), name="h")
+
+
+def analytic_peaking(zeta):
+    return -20 * math.log10(2 * zeta * math.sqrt(1 - zeta**2))
+
+
+def test_peaking_of_a_second_order_loop(tmp_path):
+    # zeta 0.2 peaks 8.1 db, zeta 0.4 peaks 2.7 db: a factor of 2 in damping is 5 db apart
+    for zeta in (0.2, 0.4):
+        path = closed(tmp_path / f"h{zeta}.txt", zeta)
+        assert loop.peaking(path) == pytest.approx(analytic_peaking(zeta), abs=0.05)
+
+
+def test_peaking_and_excess_take_the_worst_in_either_order(tmp_path, capsys):
+    low = closed(tmp_path / "low.txt", 0.4)
+    high = closed(tmp_path / "high.txt", 0.2)
+    for files in (f"{low},{high}", f"{high},{low}"):
+        code, values, _ = run(capsys, "--peaking", f"p={files}")
+        assert code == 0 and float(values["p"]) == pytest.approx(analytic_peaking(0.2), abs=0.05)
+    difference = analytic_peaking(0.2) - analytic_peaking(0.4)
+    for pairs, expected in ((f"{high}:{low},{low}:{low}", difference),
+                            (f"{low}:{low},{high}:{low}", difference),
+                            (f"{low}:{high}", -difference)):
+        code, values, _ = run(capsys, "--excess", f"e={pairs}")
+        assert code == 0 and float(values["e"]) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("stop, message", [(1e5, "not rolled off"), (None, "non-finite")])
+def test_peaking_without_roll_off_or_with_garbage_fails(tmp_path, capsys, stop, message):
+    if stop:
+        path = closed(tmp_path / "h.txt", 0.4, stop=stop)
+    else:
+        frequency = np.logspace(3, 9, 11)
+        path = write(tmp_path / "h.txt", frequency, np.full(11, np.nan) + 0j, name="h")
+    code, values, error = run(capsys, "--peaking", f"p={path}")
+    assert code != 0 and values == {} and message in error
+
+
+def test_excess_needs_pairs_and_files(tmp_path, capsys):
+    path = closed(tmp_path / "h.txt", 0.4)
+    with pytest.raises(SystemExit):
+        loop.main(["--excess", f"e={path}"])
+    code, values, error = run(capsys, "--excess", f"e={path}:{tmp_path / 'missing.txt'}")
+    assert code != 0 and values == {}
