@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import klayout.db as db
@@ -61,8 +60,6 @@ REACH = 16.0
 # conveyors
 RING = 0.41
 RAIL = 1.0
-WIRE = 0.4
-SPACE = 0.3
 WELL_SPACE = 1.7   # nwell.2a between rings
 TRACK_PITCH = 0.5
 LANE = 0.7
@@ -513,6 +510,34 @@ SINK_CAP = 15
 SINK_NULL = 38
 CONVEYORS = {"xccii3": ("x3", "vrefp", "top6"), "xturn4": ("hold4", "vref", "top6")}
 
+# sinking side wiring, x in um from the side's left edge
+# each net has a met2 trunk on its channel track, from low to high, and a met3 riser at x from
+# each end to the trunk; cap, null and well name the miller pad, the null resistor's free end and
+# the input well's ring, the other ends are row tracks
+LOWS = {"xccii3.lowx": (3, 14.7), "xccii3.lowz": (3, 16.1), "low3": (3, 15.4),
+        "xturn4.lowx": (4, 55.56), "xturn4.lowz": (4, 54.86)}
+TRUNKS = {
+    "xccii3.drive": (17.92, 43.14, [("out3", 24.0), ("load3", 27.53), ("off", 42.94), ("in3", 18.12), ("cap3", 29.05)]),
+    "xccii3.load": (18.62, 44.54, [("load3", 29.53), ("off", 44.34), ("in3", 18.82)]),
+    "x3": (0.0, 50.275, [("cascodes3", 20.55), ("off", 45.74), ("quiet3", 31.35), ("in3", 17.42), ("null3", 50.075)]),
+    "xccii3.cascode": (9.6, 32.26, [("cascodes3", 18.45), ("diode3", 32.06), ("bias", 9.8)]),
+    "xccii3.tail": (11.3, 14.41, [("tails", 11.5), ("well3", 14.21)]),
+    "vrefp": (0.0, 16.92, [("in3", 16.72)]),
+    "xturn4.drive": (25.24, 51.95, [("out4", 40.42), ("load4", 28.33), ("off", 43.64), ("in4", 25.44), ("cap4", 51.75)]),
+    "xturn4.load": (25.94, 45.24, [("load4", 30.63), ("off", 45.04), ("in4", 26.14)]),
+    "hold4": (24.54, 73.45, [("cascodes4", 50.81), ("off", 48.24), ("quiet4", 49.37), ("in4", 24.74), ("null4", 72.775)]),
+    "xturn4.cascode": (8.9, 49.86, [("cascodes4", 49.66), ("diode4", 32.81), ("bias", 9.1)]),
+    "xturn4.tail": (10.6, 21.73, [("tails", 10.8), ("well4", 21.53)]),
+    "vref": (0.0, 24.24, [("in4", 24.04)]),
+    "cascode3": (8.2, 33.71, [("cascodes3", 17.75), ("diode3z", 33.51), ("bias", 8.4)]),
+    "top6": (0.0, 51.71, [("cascodes3", 19.85), ("cascodes4", 51.51), ("quiet3", 34.9), ("quiet4", 39.72)]),
+    "hold3": (0.0, 15.6, [("cascodes3", 14.7), ("quiet3", 15.4)]),
+    "enb": (46.24, 73.45, [("off", 46.44)]),
+    "vbp": (0.0, 40.62, [("tails", 7.0), ("bias", 7.7), ("quiet3", 20.8), ("quiet4", 40.42)]),
+    "en": (71.95, 73.45, []),
+    "vbn": (71.95, 73.45, []),
+}
+
 
 def miller(cell, origin, nets):
     drive, mid, x = nets
@@ -528,68 +553,7 @@ def miller(cell, origin, nets):
     box(cell, "met3", plates[mid].right - 0.5, centre.y - 0.2, centre.x + 0.2, centre.y + 0.2)
     via(cell, centre.x, centre.y, "met1", "met3", {"met2": 0.185})
     outline = db.DBox(origin[0], origin[1], outline.right, plates[mid].top)
-    return ("met3", pad), ("met1", end), outline, cap.enlarged(1.05, 1.05)
-
-
-class Router:
-    # columns are given out once every net is planned, the narrowest ends first, so that
-    # risers passing through a small row leave room for that row's own
-
-    def __init__(self, cell, keepout=()):
-        self.cell, self.taken, self.plans = cell, list(keepout), []
-
-    def net(self, ends, y=None, edges=(), name=None):
-        self.plans.append((ends, y, edges, name))
-
-    def column(self, left, right, bottom, top, target):
-        first = math.ceil(round(left * 200, 6)) / 200
-        count = int((right - first) / 0.05 + 1e-6)
-        for x in sorted((round(first + 0.05 * i, 3) for i in range(count + 1)), key=lambda x: abs(x - target)):
-            riser = db.DBox(x - WIRE / 2, bottom - WIRE / 2, x + WIRE / 2, top + WIRE / 2)
-            if not any(riser.enlarged(SPACE - 0.001, SPACE - 0.001).overlaps(other) for other in self.taken):
-                self.taken.append(riser)
-                return x
-        raise ValueError(f"no free column between {left} and {right} from {bottom} to {top}")
-
-    def finish(self):
-        def span(metal, area):
-            margin = area.width() / 2 - 0.001 if metal == "met3" else min(0.3, area.width() / 2 - 0.001)
-            return area.left + margin, area.right - margin
-
-        # one riser for a net without a trunk, else one for each end
-        requests = []
-        for plan, (ends, y, _, _) in enumerate(self.plans):
-            centre = sum(area.center().x for _, area in ends) / max(len(ends), 1)
-            levels = [area.center().y for _, area in ends]
-            if y is None:
-                left, right = max(span(*end)[0] for end in ends), min(span(*end)[1] for end in ends)
-                requests.append((plan, left, right, min(levels), max(levels), centre, ends))
-            for end, level in zip(ends, levels) if y is not None else ():
-                requests.append((plan, *span(*end), min(level, y), max(level, y), centre, [end]))
-        columns = {plan: [] for plan in range(len(self.plans))}
-        requests.sort(key=lambda request: (round(request[2] - request[1], 1), request[3] - request[4]))
-        for plan, left, right, bottom, top, centre, ends in requests:
-            x = self.column(left, right, bottom, top, centre)
-            columns[plan].append(x)
-            box(self.cell, "met3", x - WIRE / 2, bottom - WIRE / 2, x + WIRE / 2, top + WIRE / 2)
-            for metal, area in ends:
-                via(self.cell, x, area.center().y, metal, "met3", {"met2": 0.185} if metal == "met1" else None)
-
-        # trunks, reaching the nearer edge where they are ports
-        trunks = {}
-        for plan, (ends, y, edges, name) in enumerate(self.plans):
-            if y is None:
-                continue
-            xs = columns[plan]
-            low, high = (min(xs) - 0.2, max(xs) + 0.2) if xs else (math.inf, -math.inf)
-            if edges:
-                edge = min(edges, key=lambda edge: abs(edge - (sum(xs) / len(xs) if xs else max(edges))))
-                low, high = (edge, max(high, edge + 1.5)) if edge == min(edges) else (min(low, edge - 1.5), max(high, edge))
-            trunks[name] = box(self.cell, "met2", low, y - 0.15, high, y + 0.15)
-            for x in xs:
-                via(self.cell, x, y, "met2", "met3")
-        trunks.pop(None, None)
-        return trunks
+    return pad, end, outline
 
 
 def draw(spec, pattern, devices, body):
@@ -679,31 +643,29 @@ def sink(cell, origin):
     top = max([block[2].top for block in blocks.values()] + [row[1].top for row in rows.values()]) + 0.5
     right = max([block[2].right for block in blocks.values()] + [row[1].right for row in rows.values()]) + 0.5
 
-    # routing
-    def ends(net, *names):
-        return [("met2", rows[name][0][net]) for name in names]
+    # cascode sources straight up from the output rows
+    for net, (k, x) in LOWS.items():
+        levels = [rows[name][0][net].center().y for name in (f"out{k}", f"cascodes{k}")]
+        box(cell, "met3", x0 + x - 0.2, levels[0] - 0.2, x0 + x + 0.2, levels[1] + 0.2)
+        for level in levels:
+            via(cell, x0 + x, level, "met2", "met3")
 
-    router = Router(cell, [block[3] for block in blocks.values()])
-    for net, names in ((a["lowx"], ("out3", "cascodes3")), (a["lowz"], ("out3", "cascodes3")), ("low3", ("out3", "cascodes3")),
-                       (b["lowx"], ("out4", "cascodes4")), (b["lowz"], ("out4", "cascodes4"))):
-        router.net(ends(net, *names))
-    edges = (x0, right)
+    # trunks and risers
+    ends = {}
     for k, n in ((3, a), (4, b)):
-        router.net(ends(n["drive"], f"out{k}", f"load{k}", "off", f"in{k}") + [blocks[k][0]], first[n["drive"]])
-        router.net(ends(n["load"], f"load{k}", "off", f"in{k}"), first[n["load"]])
-        router.net(ends(n["x"], f"cascodes{k}", "off", f"quiet{k}", f"in{k}") + [blocks[k][1]], first[n["x"]],
-                   edges, n["x"])
-        router.net(ends(n["cascode"], f"cascodes{k}", f"diode{k}", "bias"), first[n["cascode"]])
-        router.net(ends(n["tail"], "tails") + [("met1", rows[f"in{k}"][0][n["tail"]])], second[n["tail"]])
-        router.net(ends(n["vin"], f"in{k}"), second[n["vin"]], edges, n["vin"])
-    router.net(ends("cascode3", "cascodes3", "diode3z", "bias"), first["cascode3"])
-    router.net(ends("top6", "cascodes3", "cascodes4", "quiet3", "quiet4"), first["top6"], edges, "top6")
-    router.net(ends("hold3", "cascodes3", "quiet3"), first["hold3"], edges, "hold3")
-    router.net(ends(enb, "off"), first[enb], edges, enb)
-    router.net(ends(vbp, "quiet3", "quiet4", "tails", "bias"), second[vbp], edges, vbp)
-    router.net([], first["en"], edges, "en")
-    router.net([], second["vbn"], edges, "vbn")
-    ports = router.finish()
+        pad, null, _ = blocks[k]
+        ends.update({f"cap{k}": ("met3", pad), f"null{k}": ("met1", null),
+                     f"well{k}": ("met1", rows[f"in{k}"][0][n["tail"]])})
+    tracks, ports = {**first, **second}, {}
+    for net, (low, high, risers) in TRUNKS.items():
+        y = tracks[net]
+        ports[net] = box(cell, "met2", x0 + low, y - 0.15, x0 + high, y + 0.15)
+        for name, x in risers:
+            metal, area = ends.get(name) or ("met2", rows[name][0][net])
+            level = area.center().y
+            box(cell, "met3", x0 + x - 0.2, min(level, y) - 0.2, x0 + x + 0.2, max(level, y) + 0.2)
+            via(cell, x0 + x, level, metal, "met3", {"met2": 0.185} if metal == "met1" else None)
+            via(cell, x0 + x, y, "met2", "met3")
 
     # rails, vss along the bottom and vdd along the top, each with a spine up the left
     ports[vss] = box(cell, "met1", x0, y0, right, y0 + RAIL)
