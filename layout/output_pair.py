@@ -43,10 +43,9 @@ BASE_UNIT = 39.46
 STEP_UNIT = 0.51
 NULL_PITCH = 0.85
 
-# tap trees
-# slots keep the pitch of two string taps. A mux keeps its met3 between 6.8 and 10.7 um of its
-# slot, where the strips of both strings pass, so the r6 tree, shifted right by one resistor,
-# brings its risers up through the free 11 to 31 um of the r5 tree.
+# tap trees, a slot for every two string taps
+# a mux keeps its met3 6.8 to 10.7 um into its slot, so the r6 tree, one resistor to the right,
+# can rise through the free 11 to 31 um of the r5 tree
 SLOT = round(4 * (WIDTH + GAP), 3)
 MUX_LEFT = 5.54
 MUX_RISERS = {"a": -1.75, "s": -0.875, "y": 0.0, "sb": 0.875, "b": 1.75}
@@ -130,9 +129,8 @@ def drop(cell, riser, y):
 # transistor rows
 
 def orient(fingers, body):
-    # a break costs one, and a dummy off the body net a tenth, because LVS drops a dummy
-    # only when all three ends are on one net. States are keyed by the net on the right,
-    # None at the start and "" after leading dummies, whose nets are filled in later.
+    # a dummy off the body net costs a tenth of a break, as lvs drops only dummies with all ends on one net;
+    # states are keyed by the net on the right, "" after leading dummies, whose nets are filled in later
     best = {None: (0, [])}
     for finger in fingers:
         new = {}
@@ -150,14 +148,13 @@ def orient(fingers, body):
     return min(best.values(), key=lambda item: item[0])[1]
 
 
-def matched_row(cell, kind, w, l, pattern, devices, body, origin, dummy="D"):
+def matched_row(cell, kind, w, l, pattern, devices, body, origin):
     channel, implant = KINDS[kind]
-    counts = {key: pattern.count(key) for key in devices}
-    widths = {nm(w / count) for count in counts.values()}
-    if len(widths) != 1 or set(pattern) - set(devices) - {dummy}:
+    widths = {nm(w / pattern.count(key)) for key in devices}
+    if len(widths) != 1 or set(pattern) - set(devices) - {"D"}:
         raise ValueError("every device needs the same finger width, and every letter a device")
     finger_w, gate_l = widths.pop(), nm(l)
-    fingers = [None if key == dummy else (devices[key][2], devices[key][0]) for key in pattern]
+    fingers = [None if key == "D" else (devices[key][2], devices[key][0]) for key in pattern]
 
     # orientation, mirrored for a symmetric pattern
     if pattern == pattern[::-1] and len(pattern) % 2 == 0:
@@ -183,7 +180,7 @@ def matched_row(cell, kind, w, l, pattern, devices, body, origin, dummy="D"):
             islands.append([x, None])
             columns.append((x, left))
             x += SD
-        gate = left if pattern[i] == dummy else devices[pattern[i]][1]
+        gate = left if pattern[i] == "D" else devices[pattern[i]][1]
         gates.append((x, gate))
         x += gate_l
         columns.append((x, right))
@@ -257,9 +254,8 @@ def matched_row(cell, kind, w, l, pattern, devices, body, origin, dummy="D"):
     sides = [db.Box(x1, y1, x2, y1 + TAP), db.Box(x1, y2 - TAP, x2, y2),
              db.Box(x1, y1 + TAP, x1 + TAP, y2 - TAP), db.Box(x2 - TAP, y1 + TAP, x2, y2 - TAP)]
     for side in sides:
-        add("tap", side)
-        add("li", side)
-        add("met1", side)
+        for name in ("tap", "li", "met1"):
+            add(name, side)
         add("licon", *cuts(side.left, side.bottom, side.right, side.top, 170, 170, 120))
         add("mcon", *cuts(side.left, side.bottom, side.right, side.top, 170, 190, 120))
     outer = db.Box(x1, y1, x2, y2)
@@ -338,8 +334,8 @@ def folded(cell, l, pieces, x0, y0):
     return heads[0][0], heads[-1][0], poly.bbox().to_dtype(DBU)
 
 
-def tap_ring(cell, outline, width=0.5):
-    ring = outline.sized(round((CLEARANCE + width) / DBU)) - outline.sized(round(CLEARANCE / DBU))
+def tap_ring(cell, outline):
+    ring = outline.sized(round((CLEARANCE + 0.5) / DBU)) - outline.sized(round(CLEARANCE / DBU))
     cell.shapes(layer(cell, "psdm")).insert(ring.sized(round(0.125 / DBU)))
     for name in ("tap", "li", "met1"):
         cell.shapes(layer(cell, name)).insert(ring)
@@ -415,16 +411,15 @@ def join(cell, lower, upper, nets):
 
 
 def mux2(cell, origin, nets):
-    vdd, vss, a, b, y, s, sb = nets
-    lower = matched_row(cell, NFET_LVT, 10, 0.15, "ABBAABBA", {"A": (a, sb, y), "B": (b, s, y)}, vss, origin)
-    upper = matched_row(cell, PFET_LVT, 12, 0.35, "ABBAABBA", {"A": (a, s, y), "B": (b, sb, y)}, vdd,
+    a, b, y, s, sb = nets
+    lower = matched_row(cell, NFET_LVT, 10, 0.15, "ABBAABBA", {"A": (a, sb, y), "B": (b, s, y)}, "vss", origin)
+    upper = matched_row(cell, PFET_LVT, 12, 0.35, "ABBAABBA", {"A": (a, s, y), "B": (b, sb, y)}, "vdd",
                         (origin[0], lower[1].top + ROW_GAP))
-    risers = join(cell, lower, upper, [(net, MUX_RISERS[key]) for key, net in zip(("a", "b", "y", "s", "sb"), nets[2:])])
+    risers = join(cell, lower, upper, [(net, MUX_RISERS[key]) for key, net in zip(("a", "b", "y", "s", "sb"), nets)])
     return risers, lower[1] + upper[1]
 
 
 def tree(cell, origin, inputs, output, selects, reach):
-    vdd, vss = "vdd", "vss"
     x0, y0 = origin
     names = {(0, k): net for k, net in enumerate(inputs)}
     names.update({(level, k): f"{output}.{level}.{k}" for level in (1, 2, 3) for k in range(16 >> level)})
@@ -436,7 +431,7 @@ def tree(cell, origin, inputs, output, selects, reach):
     # bit 0 row, inputs down to the edge and the rest up to the channel
     ports, rows, wires = {}, [], {}
     for i in range(8):
-        nets = (vdd, vss, names[0, 2 * i], names[0, 2 * i + 1], names[1, i], *selects[0])
+        nets = (names[0, 2 * i], names[0, 2 * i + 1], names[1, i], *selects[0])
         risers, outline = mux2(cell, (x0 + SLOT * i + MUX_LEFT, y0), nets)
         for net, riser in risers.items():
             if net in inputs:
@@ -451,8 +446,7 @@ def tree(cell, origin, inputs, output, selects, reach):
     for slot in range(7):
         level = (slot ^ (slot + 1)).bit_length() + 1
         index = slot >> (level - 1)
-        nets = (vdd, vss, names[level - 1, 2 * index], names[level - 1, 2 * index + 1], names[level, index],
-                *selects[level - 1])
+        nets = (names[level - 1, 2 * index], names[level - 1, 2 * index + 1], names[level, index], *selects[level - 1])
         risers, outline = mux2(cell, (x0 + SLOT * slot + MUX_LEFT, upper), nets)
         for net, riser in risers.items():
             if net == output:
@@ -476,8 +470,8 @@ def tree(cell, origin, inputs, output, selects, reach):
     for row in rows:
         box(cell, "met1", x0 - reach, row.bottom, right, row.bottom + STRAP)
         box(cell, "met1", left, row.top - STRAP, row.right, row.top)
-    ports[vdd] = box(cell, "met1", left, rows[0].top - STRAP, left + SPINE, rows[1].top)
-    ports[vss] = box(cell, "met1", right - SPINE, rows[0].bottom, right, rows[1].bottom + STRAP)
+    ports["vdd"] = box(cell, "met1", left, rows[0].top - STRAP, left + SPINE, rows[1].top)
+    ports["vss"] = box(cell, "met1", right - SPINE, rows[0].bottom, right, rows[1].bottom + STRAP)
     return ports, rows
 
 
@@ -510,10 +504,8 @@ SINK_CAP = 15
 SINK_NULL = 38
 CONVEYORS = {"xccii3": ("x3", "vrefp", "top6"), "xturn4": ("hold4", "vref", "top6")}
 
-# sinking side wiring, x in um from the side's left edge
-# each net has a met2 trunk on its channel track, from low to high, and a met3 riser at x from
-# each end to the trunk; cap, null and well name the miller pad, the null resistor's free end and
-# the input well's ring, the other ends are row tracks
+# sinking side wiring, in um from its left edge: a met2 trunk from low to high on the net's track, and
+# a met3 riser at x from each end, a row's track or the miller pad, null resistor end or input well ring
 LOWS = {"xccii3.lowx": (3, 14.7), "xccii3.lowz": (3, 16.1), "low3": (3, 15.4),
         "xturn4.lowx": (4, 55.56), "xturn4.lowz": (4, 54.86)}
 TRUNKS = {
@@ -539,8 +531,7 @@ TRUNKS = {
 }
 
 
-def miller(cell, origin, nets):
-    drive, mid, x = nets
+def miller(cell, origin, drive, mid):
     plates, cap = mim(cell, SINK_CAP, SINK_CAP, (origin[0] + 2.3, origin[1] + 0.2), (drive, mid))
     tab = cap.bottom + 0.7
     box(cell, "met4", cap.left - 2.1, tab - 0.5, cap.left + 0.5, tab + 0.5)
@@ -567,8 +558,8 @@ def inner_nets(conveyor):
     return {**{net: f"{conveyor}.{net}" for net in inner}, "x": x, "vin": vin, "z": z}
 
 
-def place(cell, columns, x, y, gap=0):
-    rows, right, top = {}, x - gap, y
+def place(cell, rows, columns, x, y, gap=0):
+    right, top = x - gap, y
     for column in columns:
         left, level = right + gap, y
         for name, drawing in column:
@@ -576,22 +567,22 @@ def place(cell, columns, x, y, gap=0):
             level = rows[name][1].top + gap
             right = max(right, rows[name][1].right)
         top = max(top, level - gap)
-    return rows, db.DBox(x, y, right, top)
+    return db.DBox(x, y, right, top)
 
 
 def sink(cell, origin):
     a, b = inner_nets("xccii3"), inner_nets("xturn4")
     vss, vdd, vbp, enb = "vss", "vdd", "vbp", "enb"
     x0, y0 = origin
-    start = x0 + RAIL - RING
+    start, rows = x0 + RAIL - RING, {}
 
     # output rows under their cascodes, in the same order
-    rows, band = place(cell, [
+    band = place(cell, rows, [
         [("out3", draw(OUT, "DABCCBAD", {"A": (a["lowx"], a["drive"], vss), "B": (a["lowz"], a["drive"], vss),
                                          "C": ("low3", a["drive"], vss)}, vss))],
         [("out4", draw(OUT, "DABBAD", {"A": (b["lowx"], b["drive"], vss), "B": (b["lowz"], b["drive"], vss)}, vss))],
     ], start, y0 + RAIL - RING)
-    more, band = place(cell, [
+    band = place(cell, rows, [
         [("cascodes3", draw(CASCODE, "DABCCBAABCCBAD", {"A": (a["x"], a["cascode"], a["lowx"]),
                                                        "B": (a["z"], a["cascode"], a["lowz"]),
                                                        "C": ("hold3", "cascode3", "low3")}, vss))],
@@ -604,44 +595,40 @@ def sink(cell, origin):
         [("cascodes4", draw(CASCODE, "DABBAABBAD", {"A": (b["x"], b["cascode"], b["lowx"]),
                                                    "B": (b["z"], b["cascode"], b["lowz"])}, vss))],
     ], start, band.top)
-    rows.update(more)
     lower = band.top
 
     # pfet rows over the first channel, its tracks from the bottom up
     order = ["enb", "en", a["cascode"], b["cascode"], "cascode3", "top6", "hold3", a["x"], b["x"], a["load"], b["load"],
              a["drive"], b["drive"]]
-    first = {net: lower + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)}
+    tracks = {net: lower + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)}
     quiet = {"Q": ("quiet", vbp, vdd), "R": ("x", vbp, "quiet"), "C": ("cancel", vbp, vdd), "S": ("z", vbp, "cancel")}
     stacks = {k: {letter: tuple(n.get(net, net) for net in ends) for letter, ends in quiet.items()} for k, n in ((3, a), (4, b))}
     stacks[3].update({"K": ("cancel3", vbp, vdd), "T": ("hold3", vbp, "cancel3")})
-    more, band = place(cell, [
+    band = place(cell, rows, [
         [("quiet3", draw(QUIET, "DQRCSKTTKSCRQD", stacks[3], vdd))],
         [("quiet4", draw(QUIET, "DQRCSSCRQD", stacks[4], vdd))],
     ], start, lower + TRACK_PITCH * len(order) + 0.2)
-    rows.update(more)
 
     # bias sources on the vdd spine, input pairs in wells of their own, then the miller caps
     order = [a["tail"], b["tail"], vbp, "vrefp", "vref", "vbn"]
-    second = {net: band.top + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)}
+    tracks.update({net: band.top + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)})
     upper = band.top + max(WELL_SPACE, TRACK_PITCH * len(order) + 0.2)
-    more, band = place(cell, [
+    band = place(cell, rows, [
         [("tails", draw(TAIL, "AABB", {"A": (a["tail"], vbp, vdd), "B": (b["tail"], vbp, vdd)}, vdd)),
          ("bias", draw(BIAS_SOURCE, "ABC", {"A": (a["cascode"], vbp, vdd), "B": (b["cascode"], vbp, vdd),
                                             "C": ("cascode3", vbp, vdd)}, vdd))],
     ], start, upper)
-    rows.update(more)
     inputs = {"A": ("load", "x", "tail"), "B": ("drive", "vin", "tail")}
-    more, band = place(cell, [
+    band = place(cell, rows, [
         [(f"in{k}", draw(INPUT, "ABBA", {letter: tuple(n[net] for net in ends) for letter, ends in inputs.items()}, n["tail"]))]
         for k, n in ((3, a), (4, b))
     ], band.right + WELL_SPACE, upper, WELL_SPACE)
-    rows.update(more)
     x, blocks = band.right + WELL_SPACE, {}
     for k, n in ((3, a), (4, b)):
-        blocks[k] = miller(cell, (x, upper), (n["drive"], n["mid"], n["x"]))
+        blocks[k] = miller(cell, (x, upper), n["drive"], n["mid"])
         x = blocks[k][2].right + 1.0
-    top = max([block[2].top for block in blocks.values()] + [row[1].top for row in rows.values()]) + 0.5
-    right = max([block[2].right for block in blocks.values()] + [row[1].right for row in rows.values()]) + 0.5
+    outlines = [block[2] for block in blocks.values()] + [row[1] for row in rows.values()]
+    top, right = max(area.top for area in outlines) + 0.5, max(area.right for area in outlines) + 0.5
 
     # cascode sources straight up from the output rows
     for net, (k, x) in LOWS.items():
@@ -656,7 +643,7 @@ def sink(cell, origin):
         pad, null, _ = blocks[k]
         ends.update({f"cap{k}": ("met3", pad), f"null{k}": ("met1", null),
                      f"well{k}": ("met1", rows[f"in{k}"][0][n["tail"]])})
-    tracks, ports = {**first, **second}, {}
+    ports = {}
     for net, (low, high, risers) in TRUNKS.items():
         y = tracks[net]
         ports[net] = box(cell, "met2", x0 + low, y - 0.15, x0 + high, y + 0.15)
@@ -707,9 +694,7 @@ SOURCE_CAP = 18
 SOURCE_NULL = 50
 STACK = ("xcopy4", "xcascode4", "xbiassink4", "xbiasdiode4", "xcancel4a", "xcancel4b")
 
-# rows from the bottom
-# the z- stack of ccii4 takes letter C, which xturn3 leaves out. The tail is split over two
-# letters because a row's fingers all have one width.
+# rows from the bottom; the z- stack of ccii4 takes letter C, and the tail two letters to keep one finger width
 ROWS = [
     (NFET, "DABCCBAD", {"A": "xquiet1", "B": "xcancel1", "C": "xcancel4a"}),
     (NFET_LVT, "D" + "ABCCBA" * 2 + "D", {"A": "xquiet2", "B": "xcancel2", "C": "xcancel4b"}),
@@ -724,7 +709,7 @@ ROWS = [
 PADS = {"met1": 0.2, "met2": 0.2, "met3": 0.3}
 
 
-def conveyor(cell, origin, nets, with_stack=False):
+def conveyor(cell, origin, nets, with_stack):
     x0, y = origin
     rows, points, tracks = [], {}, []
     for kind, pattern, letters in ROWS:
@@ -899,7 +884,7 @@ def output_pair(cell):
 
     # power-down switches in the gap between the sides
     gap = sink_box.right + 1.5
-    offn, offn_box = mos(cell, NFET, 0.42, 0.15, (gap, sink_box.bottom), ("vbn", "enb", "vss", "vss"))
+    offn, _ = mos(cell, NFET, 0.42, 0.15, (gap, sink_box.bottom), ("vbn", "enb", "vss", "vss"))
     offp, offp_box = mos(cell, PFET, 0.42, 0.15, (gap + 1.4, sink_box.top - 8.0), ("vbp", "en", "vdd", "vdd"))
     box(cell, "met1", offp_box.left, offp_box.top - RING, offp_box.left + RING, sink_box.top)
 
