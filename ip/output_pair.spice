@@ -33,7 +33,7 @@ xcancel1 cancel vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=
 xcancel2 z vbp cancel vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * miller with nulling resistor
-xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=38
 
 * power-down
@@ -77,7 +77,7 @@ xcancel1 cancel vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=
 xcancel2 z vref cancel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller with nulling resistor
-xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * power-down

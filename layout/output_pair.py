@@ -500,7 +500,7 @@ BIAS_DIODE = (NFET, 0.42, 8)
 OUT = (NFET, 8, 4)
 CASCODE = (NFET_LVT, 32, 0.5)
 OFF = (NFET, 0.42, 0.15)
-SINK_CAP = 15
+SINK_CAP = 19
 SINK_NULL = 38
 CONVEYORS = {"xccii3": ("x3", "vrefp", "top6"), "xturn4": ("hold4", "vref", "top6")}
 
@@ -511,39 +511,37 @@ LOWS = {"xccii3.lowx": (3, 14.7), "xccii3.lowz": (3, 16.1), "low3": (3, 15.4),
 TRUNKS = {
     "xccii3.drive": (17.92, 43.14, [("out3", 24.0), ("load3", 27.53), ("off", 42.94), ("in3", 18.12), ("cap3", 29.05)]),
     "xccii3.load": (18.62, 44.54, [("load3", 29.53), ("off", 44.34), ("in3", 18.82)]),
-    "x3": (0.0, 50.275, [("cascodes3", 20.55), ("off", 45.74), ("quiet3", 31.35), ("in3", 17.42), ("null3", 50.075)]),
+    "x3": (0.0, 54.275, [("cascodes3", 20.55), ("off", 45.74), ("quiet3", 31.35), ("in3", 17.42), ("null3", 54.075)]),
     "xccii3.cascode": (9.6, 32.26, [("cascodes3", 18.45), ("diode3", 32.06), ("bias", 9.8)]),
     "xccii3.tail": (11.3, 14.41, [("tails", 11.5), ("well3", 14.21)]),
     "vrefp": (0.0, 16.92, [("in3", 16.72)]),
-    "xturn4.drive": (25.24, 51.95, [("out4", 40.42), ("load4", 28.33), ("off", 43.64), ("in4", 25.44), ("cap4", 51.75)]),
+    "xturn4.drive": (25.24, 55.95, [("out4", 40.42), ("load4", 28.33), ("off", 43.64), ("in4", 25.44), ("cap4", 55.75)]),
     "xturn4.load": (25.94, 45.24, [("load4", 30.63), ("off", 45.04), ("in4", 26.14)]),
-    "hold4": (24.54, 73.45, [("cascodes4", 50.81), ("off", 48.24), ("quiet4", 49.37), ("in4", 24.74), ("null4", 72.775)]),
+    "hold4": (24.54, 80.975, [("cascodes4", 50.81), ("off", 48.24), ("quiet4", 49.37), ("in4", 24.74), ("null4", 80.775)]),
     "xturn4.cascode": (8.9, 49.86, [("cascodes4", 49.66), ("diode4", 32.81), ("bias", 9.1)]),
     "xturn4.tail": (10.6, 21.73, [("tails", 10.8), ("well4", 21.53)]),
     "vref": (0.0, 24.24, [("in4", 24.04)]),
     "cascode3": (8.2, 33.71, [("cascodes3", 17.75), ("diode3z", 33.51), ("bias", 8.4)]),
     "top6": (0.0, 51.71, [("cascodes3", 19.85), ("cascodes4", 51.51), ("quiet3", 34.9), ("quiet4", 39.72)]),
     "hold3": (0.0, 15.6, [("cascodes3", 14.7), ("quiet3", 15.4)]),
-    "enb": (46.24, 73.45, [("off", 46.44)]),
-    "vbp": (0.0, 40.62, [("tails", 7.0), ("bias", 7.7), ("quiet3", 20.8), ("quiet4", 40.42)]),
-    "en": (71.95, 73.45, []),
-    "vbn": (71.95, 73.45, []),
+    "enb": (46.24, 80.975, [("off", 46.44)]),
+    "vbp": (0.0, 21.0, [("tails", 7.0), ("bias", 7.7), ("quiet3", 20.8)]),
 }
 
 
-def miller(cell, origin, drive, mid):
-    plates, cap = mim(cell, SINK_CAP, SINK_CAP, (origin[0] + 2.3, origin[1] + 0.2), (drive, mid))
+def miller(cell, origin, floor, drive, mid):
+    plates, cap = mim(cell, SINK_CAP, SINK_CAP, (origin[0] + 2.3, floor), (drive, mid))
     tab = cap.bottom + 0.7
     box(cell, "met4", cap.left - 2.1, tab - 0.5, cap.left + 0.5, tab + 0.5)
     box(cell, "via3", cap.left - 1.9, tab - 0.1, cap.left - 1.7, tab + 0.1)
     pad = box(cell, "met3", cap.left - 2.1, tab - 0.3, cap.left - 1.5, tab + 0.3)
 
     # mid from the bottom plate to the first head
-    start, end, outline = folded(cell, SINK_NULL, 4, cap.right + 1.5, cap.bottom + HEAD)
+    start, end, outline = folded(cell, SINK_NULL, 4, cap.right + 1.5, origin[1] + 0.2 + HEAD)
     centre = start.center()
     box(cell, "met3", plates[mid].right - 0.5, centre.y - 0.2, centre.x + 0.2, centre.y + 0.2)
     via(cell, centre.x, centre.y, "met1", "met3", {"met2": 0.185})
-    outline = db.DBox(origin[0], origin[1], outline.right, plates[mid].top)
+    outline = db.DBox(origin[0], plates[mid].bottom, outline.right, plates[mid].top)
     return pad, end, outline
 
 
@@ -598,7 +596,7 @@ def sink(cell, origin):
     lower = band.top
 
     # pfet rows over the first channel, its tracks from the bottom up
-    order = ["enb", "en", a["cascode"], b["cascode"], "cascode3", "top6", "hold3", a["x"], b["x"], a["load"], b["load"],
+    order = ["enb", "top6", a["cascode"], "hold3", "cascode3", b["cascode"], a["x"], a["load"], b["x"], b["load"],
              a["drive"], b["drive"]]
     tracks = {net: lower + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)}
     quiet = {"Q": ("quiet", vbp, vdd), "R": ("x", vbp, "quiet"), "C": ("cancel", vbp, vdd), "S": ("z", vbp, "cancel")}
@@ -609,8 +607,12 @@ def sink(cell, origin):
         [("quiet4", draw(QUIET, "DQRCSSCRQD", stacks[4], vdd))],
     ], start, lower + TRACK_PITCH * len(order) + 0.2)
 
+    # quiet4 takes vbp from the gate track of quiet3, as a riser of its own would sit under a cap
+    gates = [rows[name][0][vbp] for name in ("quiet3", "quiet4")]
+    box(cell, "met2", gates[0].right - 0.1, gates[0].bottom, gates[1].left + 0.1, gates[0].top)
+
     # bias sources on the vdd spine, input pairs in wells of their own, then the miller caps
-    order = [a["tail"], b["tail"], vbp, "vrefp", "vref", "vbn"]
+    order = [a["tail"], b["tail"], vbp, "vrefp", "vref"]
     tracks.update({net: band.top + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)})
     upper = band.top + max(WELL_SPACE, TRACK_PITCH * len(order) + 0.2)
     band = place(cell, rows, [
@@ -623,9 +625,12 @@ def sink(cell, origin):
         [(f"in{k}", draw(INPUT, "ABBA", {letter: tuple(n[net] for net in ends) for letter, ends in inputs.items()}, n["tail"]))]
         for k, n in ((3, a), (4, b))
     ], band.right + WELL_SPACE, upper, WELL_SPACE)
+
+    # the caps reach down over the quiet rows, capm.11 clear of the top6 riser ends there
+    floor = rows["quiet3"][0]["top6"].center().y + 0.2 + CAP_SPACE
     x, blocks = band.right + WELL_SPACE, {}
     for k, n in ((3, a), (4, b)):
-        blocks[k] = miller(cell, (x, upper), n["drive"], n["mid"])
+        blocks[k] = miller(cell, (x, upper), floor, n["drive"], n["mid"])
         x = blocks[k][2].right + 1.0
     outlines = [block[2] for block in blocks.values()] + [row[1] for row in rows.values()]
     top, right = max(area.top for area in outlines) + 0.5, max(area.right for area in outlines) + 0.5
@@ -690,7 +695,7 @@ DEVICES = {
     "xcancel4a": ("cancel4", "vbn", "vss", 12, 4),
     "xcancel4b": ("hold4", "vref", "cancel4", 8, 1),
 }
-SOURCE_CAP = 18
+SOURCE_CAP = 22
 SOURCE_NULL = 50
 STACK = ("xcopy4", "xcascode4", "xbiassink4", "xbiasdiode4", "xcancel4a", "xcancel4b")
 
@@ -744,8 +749,12 @@ def conveyor(cell, origin, nets, with_stack):
     # risers, ports down to the bottom and short nets sharing lanes
     for net in set(nets.values()) & set(points):
         points[net].append(bottom)
+
+    # port lanes in this order, so that a bias line runs between any two of x, z and hold4
+    order = [nets[key] for key in ("x", "vbn", "z", "vref", "hold4", "en") if key in nets]
+    rank = {net: order.index(net) if net in order else len(order) for net in points}
     lanes, lane_of = [], {}
-    for net in sorted(points, key=lambda net: (min(points[net]), -max(points[net]))):
+    for net in sorted(points, key=lambda net: (min(points[net]), rank[net], -max(points[net]))):
         low, high = min(points[net]), max(points[net])
         free = [i for i, end in enumerate(lanes) if end + 1.0 < low]
         index = free[0] if free else len(lanes)
@@ -826,17 +835,21 @@ def source_side(cell, origin):
 
 # output pair
 
+PINS = ("sg", "x3", "x4", "vrefp", "vbn", "vref", "en", "vbp")
+
+
 def output_pair(cell):
     # bus along the bottom, the source's own tracks on top of it
-    lower = ["sg", "hold4", "hold3", "x4", "x3", "top6", "vrefp"]
+    # nets on one track end apart, and the loop nodes get short ports or bias lines as neighbours to cut coupling
+    lower = [["top6"], ["vrefp"], ["sg", "hold3"], ["x3", "hold4"], ["x4"]]
     upper = ["vbn", "vref", "en", "top5", "enb", "vbp"]
-    bus = {net: 0.35 + BUS * k for k, net in enumerate(lower + upper)}
+    bus = {net: 0.35 + BUS * k for k, nets in enumerate(lower + [[net] for net in upper]) for net in nets}
     base = BUS * len(lower)
 
     # sides, sink on the left and source on the right
     channel = 4.2
     sink_ports, sink_box = sink(cell, (9.5, base + 4.5))
-    source_x = 92.0
+    source_x = 100.0
     source_ports, source_box = source_side(cell, (source_x, base))
 
     # strings over the sides, trees over the strings, r6 one resistor to the right
@@ -876,7 +889,7 @@ def output_pair(cell):
     risers = {"sg": db.DBox(channel - 0.2, level, channel + 0.2, level)}
 
     # sink ports on the left edge out to the channel
-    for k, net in enumerate(["x3", "top6", "hold3", "vrefp", "vref", "vbp"]):
+    for k, net in enumerate(["x3", "vrefp", "top6", "vref", "hold3", "vbp"]):
         x = channel + BUS * (k + 1)
         track = sink_ports[net]
         box(cell, "met2", x - 0.2, track.bottom, track.left, track.top)
@@ -890,7 +903,7 @@ def output_pair(cell):
 
     # gap risers, each joining the sink's track, a switch and the bus
     gap_nets = {"hold4": (gap - 0.7, [sink_ports]), "enb": (offn["enb"].left + 0.3, [sink_ports, offn]),
-                "vbn": (offn["vbn"].left + 1.0, [sink_ports, offn]), "en": (offp["en"].left + 0.3, [sink_ports, offp]),
+                "vbn": (offn["vbn"].left + 1.0, [offn]), "en": (offp["en"].left + 0.3, [offp]),
                 "vbp": (offp["vbp"].left + 1.0, [offp])}
     for net, (x, owners) in gap_nets.items():
         riser = db.DBox(x - 0.2, owners[-1][net].center().y, x + 0.2, owners[-1][net].center().y)
@@ -905,11 +918,16 @@ def output_pair(cell):
         risers[net + ".source"] = source_ports[net]
     risers["en.inverter"], risers["enb.inverter"] = inverted["en"], inverted["enb"]
     risers["top5"], risers["top6"] = top5, top6
+    ends = {net: [source_x + 0.5] for net in upper}
     for name, riser in risers.items():
-        drop(cell, riser, bus[name.split(".")[0]])
-    right = top6.right + 0.5
-    for net, y in bus.items():
-        box(cell, "met2", 0, y - 0.15, right, y + 0.15)
+        net = name.split(".")[0]
+        drop(cell, riser, bus[net])
+        ends.setdefault(net, []).append(riser.center().x)
+
+    # each track from its pin or first riser to its last riser, the shared ones into the source's bus
+    for net, xs in ends.items():
+        left = 0 if net in PINS else min(xs) - 0.2
+        box(cell, "met2", left, bus[net] - 0.15, max(xs) + 0.2, bus[net] + 0.15)
 
     # vss, sink to source along the bottom rails and up the right to the string ring
     rail = source_ports["vss"]
@@ -933,7 +951,7 @@ def output_pair(cell):
     box(cell, "met1", spine.left, sink_ports["vdd"].bottom, spine.right, spine.top)
 
     # ports
-    for net in ("sg", "x3", "x4", "vrefp", "vbn", "vref", "en", "vbp"):
+    for net in PINS:
         label(cell, "met2", net, db.DBox(0.5, bus[net], 0.5, bus[net]))
     for bit in range(4):
         label(cell, "met3", f"trim{bit}", inverted[f"trim{bit}"])
