@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import klayout.db as db
@@ -44,10 +43,9 @@ BASE_UNIT = 39.46
 STEP_UNIT = 0.51
 NULL_PITCH = 0.85
 
-# tap trees
-# slots keep the pitch of two string taps. A mux keeps its met3 between 6.8 and 10.7 um of its
-# slot, where the strips of both strings pass, so the r6 tree, shifted right by one resistor,
-# brings its risers up through the free 11 to 31 um of the r5 tree.
+# tap trees, a slot for every two string taps
+# a mux keeps its met3 6.8 to 10.7 um into its slot, so the r6 tree, one resistor to the right,
+# can rise through the free 11 to 31 um of the r5 tree
 SLOT = round(4 * (WIDTH + GAP), 3)
 MUX_LEFT = 5.54
 MUX_RISERS = {"a": -1.75, "s": -0.875, "y": 0.0, "sb": 0.875, "b": 1.75}
@@ -61,8 +59,6 @@ REACH = 16.0
 # conveyors
 RING = 0.41
 RAIL = 1.0
-WIRE = 0.4
-SPACE = 0.3
 WELL_SPACE = 1.7   # nwell.2a between rings
 TRACK_PITCH = 0.5
 LANE = 0.7
@@ -133,9 +129,8 @@ def drop(cell, riser, y):
 # transistor rows
 
 def orient(fingers, body):
-    # a break costs one, and a dummy off the body net a tenth, because LVS drops a dummy
-    # only when all three ends are on one net. States are keyed by the net on the right,
-    # None at the start and "" after leading dummies, whose nets are filled in later.
+    # a dummy off the body net costs a tenth of a break, as lvs drops only dummies with all ends on one net;
+    # states are keyed by the net on the right, "" after leading dummies, whose nets are filled in later
     best = {None: (0, [])}
     for finger in fingers:
         new = {}
@@ -153,14 +148,13 @@ def orient(fingers, body):
     return min(best.values(), key=lambda item: item[0])[1]
 
 
-def matched_row(cell, kind, w, l, pattern, devices, body, origin, dummy="D"):
+def matched_row(cell, kind, w, l, pattern, devices, body, origin):
     channel, implant = KINDS[kind]
-    counts = {key: pattern.count(key) for key in devices}
-    widths = {nm(w / count) for count in counts.values()}
-    if len(widths) != 1 or set(pattern) - set(devices) - {dummy}:
+    widths = {nm(w / pattern.count(key)) for key in devices}
+    if len(widths) != 1 or set(pattern) - set(devices) - {"D"}:
         raise ValueError("every device needs the same finger width, and every letter a device")
     finger_w, gate_l = widths.pop(), nm(l)
-    fingers = [None if key == dummy else (devices[key][2], devices[key][0]) for key in pattern]
+    fingers = [None if key == "D" else (devices[key][2], devices[key][0]) for key in pattern]
 
     # orientation, mirrored for a symmetric pattern
     if pattern == pattern[::-1] and len(pattern) % 2 == 0:
@@ -186,7 +180,7 @@ def matched_row(cell, kind, w, l, pattern, devices, body, origin, dummy="D"):
             islands.append([x, None])
             columns.append((x, left))
             x += SD
-        gate = left if pattern[i] == dummy else devices[pattern[i]][1]
+        gate = left if pattern[i] == "D" else devices[pattern[i]][1]
         gates.append((x, gate))
         x += gate_l
         columns.append((x, right))
@@ -260,9 +254,8 @@ def matched_row(cell, kind, w, l, pattern, devices, body, origin, dummy="D"):
     sides = [db.Box(x1, y1, x2, y1 + TAP), db.Box(x1, y2 - TAP, x2, y2),
              db.Box(x1, y1 + TAP, x1 + TAP, y2 - TAP), db.Box(x2 - TAP, y1 + TAP, x2, y2 - TAP)]
     for side in sides:
-        add("tap", side)
-        add("li", side)
-        add("met1", side)
+        for name in ("tap", "li", "met1"):
+            add(name, side)
         add("licon", *cuts(side.left, side.bottom, side.right, side.top, 170, 170, 120))
         add("mcon", *cuts(side.left, side.bottom, side.right, side.top, 170, 190, 120))
     outer = db.Box(x1, y1, x2, y2)
@@ -341,8 +334,8 @@ def folded(cell, l, pieces, x0, y0):
     return heads[0][0], heads[-1][0], poly.bbox().to_dtype(DBU)
 
 
-def tap_ring(cell, outline, width=0.5):
-    ring = outline.sized(round((CLEARANCE + width) / DBU)) - outline.sized(round(CLEARANCE / DBU))
+def tap_ring(cell, outline):
+    ring = outline.sized(round((CLEARANCE + 0.5) / DBU)) - outline.sized(round(CLEARANCE / DBU))
     cell.shapes(layer(cell, "psdm")).insert(ring.sized(round(0.125 / DBU)))
     for name in ("tap", "li", "met1"):
         cell.shapes(layer(cell, name)).insert(ring)
@@ -418,16 +411,15 @@ def join(cell, lower, upper, nets):
 
 
 def mux2(cell, origin, nets):
-    vdd, vss, a, b, y, s, sb = nets
-    lower = matched_row(cell, NFET_LVT, 10, 0.15, "ABBAABBA", {"A": (a, sb, y), "B": (b, s, y)}, vss, origin)
-    upper = matched_row(cell, PFET_LVT, 12, 0.35, "ABBAABBA", {"A": (a, s, y), "B": (b, sb, y)}, vdd,
+    a, b, y, s, sb = nets
+    lower = matched_row(cell, NFET_LVT, 10, 0.15, "ABBAABBA", {"A": (a, sb, y), "B": (b, s, y)}, "vss", origin)
+    upper = matched_row(cell, PFET_LVT, 12, 0.35, "ABBAABBA", {"A": (a, s, y), "B": (b, sb, y)}, "vdd",
                         (origin[0], lower[1].top + ROW_GAP))
-    risers = join(cell, lower, upper, [(net, MUX_RISERS[key]) for key, net in zip(("a", "b", "y", "s", "sb"), nets[2:])])
+    risers = join(cell, lower, upper, [(net, MUX_RISERS[key]) for key, net in zip(("a", "b", "y", "s", "sb"), nets)])
     return risers, lower[1] + upper[1]
 
 
 def tree(cell, origin, inputs, output, selects, reach):
-    vdd, vss = "vdd", "vss"
     x0, y0 = origin
     names = {(0, k): net for k, net in enumerate(inputs)}
     names.update({(level, k): f"{output}.{level}.{k}" for level in (1, 2, 3) for k in range(16 >> level)})
@@ -439,7 +431,7 @@ def tree(cell, origin, inputs, output, selects, reach):
     # bit 0 row, inputs down to the edge and the rest up to the channel
     ports, rows, wires = {}, [], {}
     for i in range(8):
-        nets = (vdd, vss, names[0, 2 * i], names[0, 2 * i + 1], names[1, i], *selects[0])
+        nets = (names[0, 2 * i], names[0, 2 * i + 1], names[1, i], *selects[0])
         risers, outline = mux2(cell, (x0 + SLOT * i + MUX_LEFT, y0), nets)
         for net, riser in risers.items():
             if net in inputs:
@@ -454,8 +446,7 @@ def tree(cell, origin, inputs, output, selects, reach):
     for slot in range(7):
         level = (slot ^ (slot + 1)).bit_length() + 1
         index = slot >> (level - 1)
-        nets = (vdd, vss, names[level - 1, 2 * index], names[level - 1, 2 * index + 1], names[level, index],
-                *selects[level - 1])
+        nets = (names[level - 1, 2 * index], names[level - 1, 2 * index + 1], names[level, index], *selects[level - 1])
         risers, outline = mux2(cell, (x0 + SLOT * slot + MUX_LEFT, upper), nets)
         for net, riser in risers.items():
             if net == output:
@@ -479,8 +470,8 @@ def tree(cell, origin, inputs, output, selects, reach):
     for row in rows:
         box(cell, "met1", x0 - reach, row.bottom, right, row.bottom + STRAP)
         box(cell, "met1", left, row.top - STRAP, row.right, row.top)
-    ports[vdd] = box(cell, "met1", left, rows[0].top - STRAP, left + SPINE, rows[1].top)
-    ports[vss] = box(cell, "met1", right - SPINE, rows[0].bottom, right, rows[1].bottom + STRAP)
+    ports["vdd"] = box(cell, "met1", left, rows[0].top - STRAP, left + SPINE, rows[1].top)
+    ports["vss"] = box(cell, "met1", right - SPINE, rows[0].bottom, right, rows[1].bottom + STRAP)
     return ports, rows
 
 
@@ -509,87 +500,49 @@ BIAS_DIODE = (NFET, 0.42, 8)
 OUT = (NFET, 8, 4)
 CASCODE = (NFET_LVT, 32, 0.5)
 OFF = (NFET, 0.42, 0.15)
-SINK_CAP = 15
+SINK_CAP = 19
 SINK_NULL = 38
 CONVEYORS = {"xccii3": ("x3", "vrefp", "top6"), "xturn4": ("hold4", "vref", "top6")}
 
+# sinking side wiring, in um from its left edge: a met2 trunk from low to high on the net's track, and
+# a met3 riser at x from each end, a row's track or the miller pad, null resistor end or input well ring
+LOWS = {"xccii3.lowx": (3, 14.7), "xccii3.lowz": (3, 16.1), "low3": (3, 15.4),
+        "xturn4.lowx": (4, 55.56), "xturn4.lowz": (4, 54.86)}
+TRUNKS = {
+    "xccii3.drive": (17.92, 43.14, [("out3", 24.0), ("load3", 27.53), ("off", 42.94), ("in3", 18.12), ("cap3", 29.05)]),
+    "xccii3.load": (18.62, 44.54, [("load3", 29.53), ("off", 44.34), ("in3", 18.82)]),
+    "x3": (0.0, 54.275, [("cascodes3", 20.55), ("off", 45.74), ("quiet3", 31.35), ("in3", 17.42), ("null3", 54.075)]),
+    "xccii3.cascode": (9.6, 32.26, [("cascodes3", 18.45), ("diode3", 32.06), ("bias", 9.8)]),
+    "xccii3.tail": (11.3, 14.41, [("tails", 11.5), ("well3", 14.21)]),
+    "vrefp": (0.0, 16.92, [("in3", 16.72)]),
+    "xturn4.drive": (25.24, 55.95, [("out4", 40.42), ("load4", 28.33), ("off", 43.64), ("in4", 25.44), ("cap4", 55.75)]),
+    "xturn4.load": (25.94, 45.24, [("load4", 30.63), ("off", 45.04), ("in4", 26.14)]),
+    "hold4": (24.54, 80.975, [("cascodes4", 50.81), ("off", 48.24), ("quiet4", 49.37), ("in4", 24.74), ("null4", 80.775)]),
+    "xturn4.cascode": (8.9, 49.86, [("cascodes4", 49.66), ("diode4", 32.81), ("bias", 9.1)]),
+    "xturn4.tail": (10.6, 21.73, [("tails", 10.8), ("well4", 21.53)]),
+    "vref": (0.0, 24.24, [("in4", 24.04)]),
+    "cascode3": (8.2, 33.71, [("cascodes3", 17.75), ("diode3z", 33.51), ("bias", 8.4)]),
+    "top6": (0.0, 51.71, [("cascodes3", 19.85), ("cascodes4", 51.51), ("quiet3", 34.9), ("quiet4", 39.72)]),
+    "hold3": (0.0, 15.6, [("cascodes3", 14.7), ("quiet3", 15.4)]),
+    "enb": (46.24, 80.975, [("off", 46.44)]),
+    "vbp": (0.0, 21.0, [("tails", 7.0), ("bias", 7.7), ("quiet3", 20.8)]),
+}
 
-def miller(cell, origin, nets):
-    drive, mid, x = nets
-    plates, cap = mim(cell, SINK_CAP, SINK_CAP, (origin[0] + 2.3, origin[1] + 0.2), (drive, mid))
+
+def miller(cell, origin, floor, drive, mid):
+    plates, cap = mim(cell, SINK_CAP, SINK_CAP, (origin[0] + 2.3, floor), (drive, mid))
     tab = cap.bottom + 0.7
     box(cell, "met4", cap.left - 2.1, tab - 0.5, cap.left + 0.5, tab + 0.5)
     box(cell, "via3", cap.left - 1.9, tab - 0.1, cap.left - 1.7, tab + 0.1)
     pad = box(cell, "met3", cap.left - 2.1, tab - 0.3, cap.left - 1.5, tab + 0.3)
 
     # mid from the bottom plate to the first head
-    start, end, outline = folded(cell, SINK_NULL, 4, cap.right + 1.5, cap.bottom + HEAD)
+    start, end, outline = folded(cell, SINK_NULL, 4, cap.right + 1.5, origin[1] + 0.2 + HEAD)
     centre = start.center()
     box(cell, "met3", plates[mid].right - 0.5, centre.y - 0.2, centre.x + 0.2, centre.y + 0.2)
     via(cell, centre.x, centre.y, "met1", "met3", {"met2": 0.185})
-    outline = db.DBox(origin[0], origin[1], outline.right, plates[mid].top)
-    return ("met3", pad), ("met1", end), outline, cap.enlarged(1.05, 1.05)
-
-
-class Router:
-    # columns are given out once every net is planned, the narrowest ends first, so that
-    # risers passing through a small row leave room for that row's own
-
-    def __init__(self, cell, keepout=()):
-        self.cell, self.taken, self.plans = cell, list(keepout), []
-
-    def net(self, ends, y=None, edges=(), name=None):
-        self.plans.append((ends, y, edges, name))
-
-    def column(self, left, right, bottom, top, target):
-        first = math.ceil(round(left * 200, 6)) / 200
-        count = int((right - first) / 0.05 + 1e-6)
-        for x in sorted((round(first + 0.05 * i, 3) for i in range(count + 1)), key=lambda x: abs(x - target)):
-            riser = db.DBox(x - WIRE / 2, bottom - WIRE / 2, x + WIRE / 2, top + WIRE / 2)
-            if not any(riser.enlarged(SPACE - 0.001, SPACE - 0.001).overlaps(other) for other in self.taken):
-                self.taken.append(riser)
-                return x
-        raise ValueError(f"no free column between {left} and {right} from {bottom} to {top}")
-
-    def finish(self):
-        def span(metal, area):
-            margin = area.width() / 2 - 0.001 if metal == "met3" else min(0.3, area.width() / 2 - 0.001)
-            return area.left + margin, area.right - margin
-
-        # one riser for a net without a trunk, else one for each end
-        requests = []
-        for plan, (ends, y, _, _) in enumerate(self.plans):
-            centre = sum(area.center().x for _, area in ends) / max(len(ends), 1)
-            levels = [area.center().y for _, area in ends]
-            if y is None:
-                left, right = max(span(*end)[0] for end in ends), min(span(*end)[1] for end in ends)
-                requests.append((plan, left, right, min(levels), max(levels), centre, ends))
-            for end, level in zip(ends, levels) if y is not None else ():
-                requests.append((plan, *span(*end), min(level, y), max(level, y), centre, [end]))
-        columns = {plan: [] for plan in range(len(self.plans))}
-        requests.sort(key=lambda request: (round(request[2] - request[1], 1), request[3] - request[4]))
-        for plan, left, right, bottom, top, centre, ends in requests:
-            x = self.column(left, right, bottom, top, centre)
-            columns[plan].append(x)
-            box(self.cell, "met3", x - WIRE / 2, bottom - WIRE / 2, x + WIRE / 2, top + WIRE / 2)
-            for metal, area in ends:
-                via(self.cell, x, area.center().y, metal, "met3", {"met2": 0.185} if metal == "met1" else None)
-
-        # trunks, reaching the nearer edge where they are ports
-        trunks = {}
-        for plan, (ends, y, edges, name) in enumerate(self.plans):
-            if y is None:
-                continue
-            xs = columns[plan]
-            low, high = (min(xs) - 0.2, max(xs) + 0.2) if xs else (math.inf, -math.inf)
-            if edges:
-                edge = min(edges, key=lambda edge: abs(edge - (sum(xs) / len(xs) if xs else max(edges))))
-                low, high = (edge, max(high, edge + 1.5)) if edge == min(edges) else (min(low, edge - 1.5), max(high, edge))
-            trunks[name] = box(self.cell, "met2", low, y - 0.15, high, y + 0.15)
-            for x in xs:
-                via(self.cell, x, y, "met2", "met3")
-        trunks.pop(None, None)
-        return trunks
+    outline = db.DBox(origin[0], plates[mid].bottom, outline.right, plates[mid].top)
+    return pad, end, outline
 
 
 def draw(spec, pattern, devices, body):
@@ -603,8 +556,8 @@ def inner_nets(conveyor):
     return {**{net: f"{conveyor}.{net}" for net in inner}, "x": x, "vin": vin, "z": z}
 
 
-def place(cell, columns, x, y, gap=0):
-    rows, right, top = {}, x - gap, y
+def place(cell, rows, columns, x, y, gap=0):
+    right, top = x - gap, y
     for column in columns:
         left, level = right + gap, y
         for name, drawing in column:
@@ -612,22 +565,22 @@ def place(cell, columns, x, y, gap=0):
             level = rows[name][1].top + gap
             right = max(right, rows[name][1].right)
         top = max(top, level - gap)
-    return rows, db.DBox(x, y, right, top)
+    return db.DBox(x, y, right, top)
 
 
 def sink(cell, origin):
     a, b = inner_nets("xccii3"), inner_nets("xturn4")
     vss, vdd, vbp, enb = "vss", "vdd", "vbp", "enb"
     x0, y0 = origin
-    start = x0 + RAIL - RING
+    start, rows = x0 + RAIL - RING, {}
 
     # output rows under their cascodes, in the same order
-    rows, band = place(cell, [
+    band = place(cell, rows, [
         [("out3", draw(OUT, "DABCCBAD", {"A": (a["lowx"], a["drive"], vss), "B": (a["lowz"], a["drive"], vss),
                                          "C": ("low3", a["drive"], vss)}, vss))],
         [("out4", draw(OUT, "DABBAD", {"A": (b["lowx"], b["drive"], vss), "B": (b["lowz"], b["drive"], vss)}, vss))],
     ], start, y0 + RAIL - RING)
-    more, band = place(cell, [
+    band = place(cell, rows, [
         [("cascodes3", draw(CASCODE, "DABCCBAABCCBAD", {"A": (a["x"], a["cascode"], a["lowx"]),
                                                        "B": (a["z"], a["cascode"], a["lowz"]),
                                                        "C": ("hold3", "cascode3", "low3")}, vss))],
@@ -640,70 +593,71 @@ def sink(cell, origin):
         [("cascodes4", draw(CASCODE, "DABBAABBAD", {"A": (b["x"], b["cascode"], b["lowx"]),
                                                    "B": (b["z"], b["cascode"], b["lowz"])}, vss))],
     ], start, band.top)
-    rows.update(more)
     lower = band.top
 
     # pfet rows over the first channel, its tracks from the bottom up
-    order = ["enb", "en", a["cascode"], b["cascode"], "cascode3", "top6", "hold3", a["x"], b["x"], a["load"], b["load"],
+    order = ["enb", "top6", a["cascode"], "hold3", "cascode3", b["cascode"], a["x"], a["load"], b["x"], b["load"],
              a["drive"], b["drive"]]
-    first = {net: lower + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)}
+    tracks = {net: lower + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)}
     quiet = {"Q": ("quiet", vbp, vdd), "R": ("x", vbp, "quiet"), "C": ("cancel", vbp, vdd), "S": ("z", vbp, "cancel")}
     stacks = {k: {letter: tuple(n.get(net, net) for net in ends) for letter, ends in quiet.items()} for k, n in ((3, a), (4, b))}
     stacks[3].update({"K": ("cancel3", vbp, vdd), "T": ("hold3", vbp, "cancel3")})
-    more, band = place(cell, [
+    band = place(cell, rows, [
         [("quiet3", draw(QUIET, "DQRCSKTTKSCRQD", stacks[3], vdd))],
         [("quiet4", draw(QUIET, "DQRCSSCRQD", stacks[4], vdd))],
     ], start, lower + TRACK_PITCH * len(order) + 0.2)
-    rows.update(more)
+
+    # quiet4 takes vbp from the gate track of quiet3, as a riser of its own would sit under a cap
+    gates = [rows[name][0][vbp] for name in ("quiet3", "quiet4")]
+    box(cell, "met2", gates[0].right - 0.1, gates[0].bottom, gates[1].left + 0.1, gates[0].top)
 
     # bias sources on the vdd spine, input pairs in wells of their own, then the miller caps
-    order = [a["tail"], b["tail"], vbp, "vrefp", "vref", "vbn"]
-    second = {net: band.top + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)}
+    order = [a["tail"], b["tail"], vbp, "vrefp", "vref"]
+    tracks.update({net: band.top + 0.35 + TRACK_PITCH * k for k, net in enumerate(order)})
     upper = band.top + max(WELL_SPACE, TRACK_PITCH * len(order) + 0.2)
-    more, band = place(cell, [
+    band = place(cell, rows, [
         [("tails", draw(TAIL, "AABB", {"A": (a["tail"], vbp, vdd), "B": (b["tail"], vbp, vdd)}, vdd)),
          ("bias", draw(BIAS_SOURCE, "ABC", {"A": (a["cascode"], vbp, vdd), "B": (b["cascode"], vbp, vdd),
                                             "C": ("cascode3", vbp, vdd)}, vdd))],
     ], start, upper)
-    rows.update(more)
     inputs = {"A": ("load", "x", "tail"), "B": ("drive", "vin", "tail")}
-    more, band = place(cell, [
+    band = place(cell, rows, [
         [(f"in{k}", draw(INPUT, "ABBA", {letter: tuple(n[net] for net in ends) for letter, ends in inputs.items()}, n["tail"]))]
         for k, n in ((3, a), (4, b))
     ], band.right + WELL_SPACE, upper, WELL_SPACE)
-    rows.update(more)
+
+    # the caps reach down over the quiet rows, capm.11 clear of the top6 riser ends there
+    floor = rows["quiet3"][0]["top6"].center().y + 0.2 + CAP_SPACE
     x, blocks = band.right + WELL_SPACE, {}
     for k, n in ((3, a), (4, b)):
-        blocks[k] = miller(cell, (x, upper), (n["drive"], n["mid"], n["x"]))
+        blocks[k] = miller(cell, (x, upper), floor, n["drive"], n["mid"])
         x = blocks[k][2].right + 1.0
-    top = max([block[2].top for block in blocks.values()] + [row[1].top for row in rows.values()]) + 0.5
-    right = max([block[2].right for block in blocks.values()] + [row[1].right for row in rows.values()]) + 0.5
+    outlines = [block[2] for block in blocks.values()] + [row[1] for row in rows.values()]
+    top, right = max(area.top for area in outlines) + 0.5, max(area.right for area in outlines) + 0.5
 
-    # routing
-    def ends(net, *names):
-        return [("met2", rows[name][0][net]) for name in names]
+    # cascode sources straight up from the output rows
+    for net, (k, x) in LOWS.items():
+        levels = [rows[name][0][net].center().y for name in (f"out{k}", f"cascodes{k}")]
+        box(cell, "met3", x0 + x - 0.2, levels[0] - 0.2, x0 + x + 0.2, levels[1] + 0.2)
+        for level in levels:
+            via(cell, x0 + x, level, "met2", "met3")
 
-    router = Router(cell, [block[3] for block in blocks.values()])
-    for net, names in ((a["lowx"], ("out3", "cascodes3")), (a["lowz"], ("out3", "cascodes3")), ("low3", ("out3", "cascodes3")),
-                       (b["lowx"], ("out4", "cascodes4")), (b["lowz"], ("out4", "cascodes4"))):
-        router.net(ends(net, *names))
-    edges = (x0, right)
+    # trunks and risers
+    ends = {}
     for k, n in ((3, a), (4, b)):
-        router.net(ends(n["drive"], f"out{k}", f"load{k}", "off", f"in{k}") + [blocks[k][0]], first[n["drive"]])
-        router.net(ends(n["load"], f"load{k}", "off", f"in{k}"), first[n["load"]])
-        router.net(ends(n["x"], f"cascodes{k}", "off", f"quiet{k}", f"in{k}") + [blocks[k][1]], first[n["x"]],
-                   edges, n["x"])
-        router.net(ends(n["cascode"], f"cascodes{k}", f"diode{k}", "bias"), first[n["cascode"]])
-        router.net(ends(n["tail"], "tails") + [("met1", rows[f"in{k}"][0][n["tail"]])], second[n["tail"]])
-        router.net(ends(n["vin"], f"in{k}"), second[n["vin"]], edges, n["vin"])
-    router.net(ends("cascode3", "cascodes3", "diode3z", "bias"), first["cascode3"])
-    router.net(ends("top6", "cascodes3", "cascodes4", "quiet3", "quiet4"), first["top6"], edges, "top6")
-    router.net(ends("hold3", "cascodes3", "quiet3"), first["hold3"], edges, "hold3")
-    router.net(ends(enb, "off"), first[enb], edges, enb)
-    router.net(ends(vbp, "quiet3", "quiet4", "tails", "bias"), second[vbp], edges, vbp)
-    router.net([], first["en"], edges, "en")
-    router.net([], second["vbn"], edges, "vbn")
-    ports = router.finish()
+        pad, null, _ = blocks[k]
+        ends.update({f"cap{k}": ("met3", pad), f"null{k}": ("met1", null),
+                     f"well{k}": ("met1", rows[f"in{k}"][0][n["tail"]])})
+    ports = {}
+    for net, (low, high, risers) in TRUNKS.items():
+        y = tracks[net]
+        ports[net] = box(cell, "met2", x0 + low, y - 0.15, x0 + high, y + 0.15)
+        for name, x in risers:
+            metal, area = ends.get(name) or ("met2", rows[name][0][net])
+            level = area.center().y
+            box(cell, "met3", x0 + x - 0.2, min(level, y) - 0.2, x0 + x + 0.2, max(level, y) + 0.2)
+            via(cell, x0 + x, level, metal, "met3", {"met2": 0.185} if metal == "met1" else None)
+            via(cell, x0 + x, y, "met2", "met3")
 
     # rails, vss along the bottom and vdd along the top, each with a spine up the left
     ports[vss] = box(cell, "met1", x0, y0, right, y0 + RAIL)
@@ -741,13 +695,11 @@ DEVICES = {
     "xcancel4a": ("cancel4", "vbn", "vss", 12, 4),
     "xcancel4b": ("hold4", "vref", "cancel4", 8, 1),
 }
-SOURCE_CAP = 18
+SOURCE_CAP = 22
 SOURCE_NULL = 50
 STACK = ("xcopy4", "xcascode4", "xbiassink4", "xbiasdiode4", "xcancel4a", "xcancel4b")
 
-# rows from the bottom
-# the z- stack of ccii4 takes letter C, which xturn3 leaves out. The tail is split over two
-# letters because a row's fingers all have one width.
+# rows from the bottom; the z- stack of ccii4 takes letter C, and the tail two letters to keep one finger width
 ROWS = [
     (NFET, "DABCCBAD", {"A": "xquiet1", "B": "xcancel1", "C": "xcancel4a"}),
     (NFET_LVT, "D" + "ABCCBA" * 2 + "D", {"A": "xquiet2", "B": "xcancel2", "C": "xcancel4b"}),
@@ -762,7 +714,7 @@ ROWS = [
 PADS = {"met1": 0.2, "met2": 0.2, "met3": 0.3}
 
 
-def conveyor(cell, origin, nets, with_stack=False):
+def conveyor(cell, origin, nets, with_stack):
     x0, y = origin
     rows, points, tracks = [], {}, []
     for kind, pattern, letters in ROWS:
@@ -797,8 +749,12 @@ def conveyor(cell, origin, nets, with_stack=False):
     # risers, ports down to the bottom and short nets sharing lanes
     for net in set(nets.values()) & set(points):
         points[net].append(bottom)
+
+    # port lanes in this order, so that a bias line runs between any two of x, z and hold4
+    order = [nets[key] for key in ("x", "vbn", "z", "vref", "hold4", "en") if key in nets]
+    rank = {net: order.index(net) if net in order else len(order) for net in points}
     lanes, lane_of = [], {}
-    for net in sorted(points, key=lambda net: (min(points[net]), -max(points[net]))):
+    for net in sorted(points, key=lambda net: (min(points[net]), rank[net], -max(points[net]))):
         low, high = min(points[net]), max(points[net])
         free = [i for i, end in enumerate(lanes) if end + 1.0 < low]
         index = free[0] if free else len(lanes)
@@ -879,17 +835,21 @@ def source_side(cell, origin):
 
 # output pair
 
+PINS = ("sg", "x3", "x4", "vrefp", "vbn", "vref", "en", "vbp")
+
+
 def output_pair(cell):
     # bus along the bottom, the source's own tracks on top of it
-    lower = ["sg", "hold4", "hold3", "x4", "x3", "top6", "vrefp"]
+    # nets on one track end apart, and the loop nodes get short ports or bias lines as neighbours to cut coupling
+    lower = [["top6"], ["vrefp"], ["sg", "hold3"], ["x3", "hold4"], ["x4"]]
     upper = ["vbn", "vref", "en", "top5", "enb", "vbp"]
-    bus = {net: 0.35 + BUS * k for k, net in enumerate(lower + upper)}
+    bus = {net: 0.35 + BUS * k for k, nets in enumerate(lower + [[net] for net in upper]) for net in nets}
     base = BUS * len(lower)
 
     # sides, sink on the left and source on the right
     channel = 4.2
     sink_ports, sink_box = sink(cell, (9.5, base + 4.5))
-    source_x = 92.0
+    source_x = 100.0
     source_ports, source_box = source_side(cell, (source_x, base))
 
     # strings over the sides, trees over the strings, r6 one resistor to the right
@@ -929,7 +889,7 @@ def output_pair(cell):
     risers = {"sg": db.DBox(channel - 0.2, level, channel + 0.2, level)}
 
     # sink ports on the left edge out to the channel
-    for k, net in enumerate(["x3", "top6", "hold3", "vrefp", "vref", "vbp"]):
+    for k, net in enumerate(["x3", "vrefp", "top6", "vref", "hold3", "vbp"]):
         x = channel + BUS * (k + 1)
         track = sink_ports[net]
         box(cell, "met2", x - 0.2, track.bottom, track.left, track.top)
@@ -937,13 +897,13 @@ def output_pair(cell):
 
     # power-down switches in the gap between the sides
     gap = sink_box.right + 1.5
-    offn, offn_box = mos(cell, NFET, 0.42, 0.15, (gap, sink_box.bottom), ("vbn", "enb", "vss", "vss"))
+    offn, _ = mos(cell, NFET, 0.42, 0.15, (gap, sink_box.bottom), ("vbn", "enb", "vss", "vss"))
     offp, offp_box = mos(cell, PFET, 0.42, 0.15, (gap + 1.4, sink_box.top - 8.0), ("vbp", "en", "vdd", "vdd"))
     box(cell, "met1", offp_box.left, offp_box.top - RING, offp_box.left + RING, sink_box.top)
 
     # gap risers, each joining the sink's track, a switch and the bus
     gap_nets = {"hold4": (gap - 0.7, [sink_ports]), "enb": (offn["enb"].left + 0.3, [sink_ports, offn]),
-                "vbn": (offn["vbn"].left + 1.0, [sink_ports, offn]), "en": (offp["en"].left + 0.3, [sink_ports, offp]),
+                "vbn": (offn["vbn"].left + 1.0, [offn]), "en": (offp["en"].left + 0.3, [offp]),
                 "vbp": (offp["vbp"].left + 1.0, [offp])}
     for net, (x, owners) in gap_nets.items():
         riser = db.DBox(x - 0.2, owners[-1][net].center().y, x + 0.2, owners[-1][net].center().y)
@@ -958,11 +918,16 @@ def output_pair(cell):
         risers[net + ".source"] = source_ports[net]
     risers["en.inverter"], risers["enb.inverter"] = inverted["en"], inverted["enb"]
     risers["top5"], risers["top6"] = top5, top6
+    ends = {net: [source_x + 0.5] for net in upper}
     for name, riser in risers.items():
-        drop(cell, riser, bus[name.split(".")[0]])
-    right = top6.right + 0.5
-    for net, y in bus.items():
-        box(cell, "met2", 0, y - 0.15, right, y + 0.15)
+        net = name.split(".")[0]
+        drop(cell, riser, bus[net])
+        ends.setdefault(net, []).append(riser.center().x)
+
+    # each track from its pin or first riser to its last riser, the shared ones into the source's bus
+    for net, xs in ends.items():
+        left = 0 if net in PINS else min(xs) - 0.2
+        box(cell, "met2", left, bus[net] - 0.15, max(xs) + 0.2, bus[net] + 0.15)
 
     # vss, sink to source along the bottom rails and up the right to the string ring
     rail = source_ports["vss"]
@@ -986,7 +951,7 @@ def output_pair(cell):
     box(cell, "met1", spine.left, sink_ports["vdd"].bottom, spine.right, spine.top)
 
     # ports
-    for net in ("sg", "x3", "x4", "vrefp", "vbn", "vref", "en", "vbp"):
+    for net in PINS:
         label(cell, "met2", net, db.DBox(0.5, bus[net], 0.5, bus[net]))
     for bit in range(4):
         label(cell, "met3", f"trim{bit}", inverted[f"trim{bit}"])
