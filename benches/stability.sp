@@ -70,8 +70,9 @@ lbreakstp vstp fbstp 1g
 cinjectstp fbstp injectstp 1
 vinjectstp injectstp 0 dc 0 ac 0
 
-* wiring on the output conveyors' x, hold and drive nodes, from the extracted output pair
-.param cx = 100f chold = 135f cdrive = 68f
+* wiring on the output conveyors' x, hold and drive nodes, the largest of each in the extracted output
+* pair. drive leaves out the coupling between the miller plates, which only adds to the miller cap
+.param cx = 75f chold = 110f cdrive = 50f
 
 * output conveyors open at fb, each with the x load that it has in the macro
 * ccii3 sinks the current that d1 brings from a diode node

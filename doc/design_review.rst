@@ -285,8 +285,9 @@ have. Each was checked against the netlist and the bench named.
        77 nA each at ff, 85 C, which takes the power-down current past the plan's 200 nA share
        and puts an lvt device between the rails.
      - minor
-     - Accepted. The power-down current is 193 nA at ff_hot against 500 nA. A series switch
-       gated by en would add a device in the class-AB loop.
+     - First accepted at 193 nA. When xmcp grew to W = 128 um for the translinear stack's margin,
+       a series nfet switch gated by en (xmcs) was added in its path, and the power-down current
+       fell to 41.7 nA at ff_hot in the CI run of the extracted output pair.
      - powerdown_current
 
 Later departures from the plan
