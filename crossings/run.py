@@ -60,8 +60,9 @@ def main(argv=None):
     text = ["Crossings of the specification's ranges",
             "=======================================", "",
             f"Written by crossings/run.py (make crossings) on {state}. Each line is the verdict that",
-            "`signoff sim` printed for one row on the schematic, at the corner and operating point",
-            "named. These runs are outside CI.", ""]
+            "`signoff sim` printed for one row at the corner and operating point named, with the output",
+            "pair extracted from its layout and the other blocks as schematics. signoff sim words every",
+            "such line \"on the schematic\" even so. These runs are outside CI.", ""]
     failures = 0
     for crossing, corner, at in CROSSINGS:
         title = f"{crossing} ({corner}" + (f", {at}" if at else "") + ")"
