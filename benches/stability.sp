@@ -47,11 +47,8 @@ xr2c r2b r2c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr2d r2c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xsteer vdd 0 en vbn vbp vref vrefp z1 z2 x3 x4 steering
 xoutput vdd 0 en vbn vbp vref vrefp sg x3 x4 trim3 trim0 trim0 trim0 outp outn output_pair
-* outp and outn unloaded, so that they follow the z currents of the closed loops below
-* closed loops of the output conveyors, which signoff draws and extracts: a current into x3 reaches
-* outn through ccii3 alone, a current out of x4 reaches outp through ccii4 alone
-ix3 0 x3 dc 0 ac 0
-ix4 x4 0 dc 0 ac 0
+cloadp outp 0 2p
+cloadn outn 0 2p
 
 * vst and vstp drivers open at fb, fed the discarded current of a third conveyor through its diodes
 xccii3 vdd 0 en enb vbn vbp sg y x5 x5 z5 ccii_ab
@@ -61,11 +58,11 @@ xr5c r5b r5c 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xr5d r5c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xd4 vstp vstp z5 vst sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xdriver vdd 0 enb vbn vbp vref fbst vst vst_driver source=120 miller=28
+xdriver vdd 0 en enb vbn vbp vref fbst vst vst_driver
 lbreakst vst fbst 1g
 cinjectst fbst injectst 1
 vinjectst injectst 0 dc 0 ac 0
-xdriverp vdd 0 enb vbn vbp vrefp fbstp vstp vst_driver source=40 miller=20
+xdriverp vdd 0 enb vbn vbp vrefp fbstp vstp vst_sink
 lbreakstp vstp fbstp 1g
 cinjectstp fbstp injectstp 1
 vinjectstp injectstp 0 dc 0 ac 0
@@ -121,30 +118,6 @@ xct4 xt4 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.
 cxt4 xt4 0 {chold}
 cdt4 dt4 0 {cdrive}
 xrt4 zt4 sg t4t0 t4t1 t4t2 t4t3 t4t4 t4t5 t4t6 t4t7 t4t8 t4t9 t4t10 t4t11 t4t12 t4t13 t4t14 0 tap_string
-
-* schematic copies of the same two closed loops, x and fb joined, with the wiring above, the z- copy's
-* gate on drive and the tap tree at code 8 on the string, as in the macro. without the tree they
-* peaked 1 db above the schematic macro
-xc3 vdd 0 en enb vbn vbp vrefp xc3 xc3 dc3 zc3 cc3 tc3 conveyor_sink
-xgc3 vdd dc3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ic3 0 xc3 dc 0 ac 0
-ibc3 vdd nc3 dc 1n
-cxc3 xc3 0 {cx}
-cdc3 dc3 0 {cdrive}
-xd1c xc3 xc3 nc3 vst sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xrc3 zc3 sg c3t0 c3t1 c3t2 c3t3 c3t4 c3t5 c3t6 c3t7 c3t8 c3t9 c3t10 c3t11 c3t12 c3t13 c3t14 0 tap_string
-xselc3 vdd 0 c3t0 c3t1 c3t2 c3t3 c3t4 c3t5 c3t6 c3t7 c3t8 c3t9 c3t10 c3t11 c3t12 c3t13 c3t14 zc3 oc3
-+ trim3 trim0 trim0 trim0 trim0 trim3 trim3 trim3 tap_select
-xc4 vdd 0 en enb vbn vbp vref xc4 xc4 dc4 zc4 cc4 tc4 conveyor_source
-xgc4 0 dc4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-ic4 xc4 0 dc 0 ac 0
-ibc4 nc4 0 dc 1n
-cxc4 xc4 0 {cx}
-cdc4 dc4 0 {cdrive}
-xd3c xc4 xc4 nc4 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xrc4 zc4 sg c4t0 c4t1 c4t2 c4t3 c4t4 c4t5 c4t6 c4t7 c4t8 c4t9 c4t10 c4t11 c4t12 c4t13 c4t14 0 tap_string
-xselc4 vdd 0 c4t0 c4t1 c4t2 c4t3 c4t4 c4t5 c4t6 c4t7 c4t8 c4t9 c4t10 c4t11 c4t12 c4t13 c4t14 zc4 oc4
-+ trim3 trim0 trim0 trim0 trim0 trim3 trim3 trim3 tap_select
 
 .control
 set wr_singlescale
@@ -211,30 +184,6 @@ foreach level 0 0.15 -0.15
   wrdata port_{$level}.txt z_port
   alter @iport[acmag] = 0
 
-  * closed loops at idle, where the open loops keep the least margin: the drawn conveyors and their
-  * schematic copies
-  if $level eq 0
-    alter @ix3[acmag] = 1
-    ac dec 20 1k 1g
-    let h_sink = v(outn)
-    wrdata closed_sink.txt h_sink
-    alter @ix3[acmag] = 0
-    alter @ic3[acmag] = 1
-    ac dec 20 1k 1g
-    let h_sink_copy = v(oc3)
-    wrdata closed_sink_copy.txt h_sink_copy
-    alter @ic3[acmag] = 0
-    alter @ix4[acmag] = 1
-    ac dec 20 1k 1g
-    let h_source = v(outp)
-    wrdata closed_source.txt h_source
-    alter @ix4[acmag] = 0
-    alter @ic4[acmag] = 1
-    ac dec 20 1k 1g
-    let h_source_copy = v(oc4)
-    wrdata closed_source_copy.txt h_source_copy
-    alter @ic4[acmag] = 0
-  end
 end
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by working concrete cases through it by hand at
 the worst corner. A second reading of the plan against the specification found six more cases.
-Three changes that the design made to the plan were reviewed in turn by a reviewer who was given
+Changes that the design made to the plan were reviewed in turn by a reviewer who was given
 only the specification, the plan and a description of the changes.
 Each finding is listed with its failing case, its severity, the fix that the design carries, and
 the bench or test of this project that covers it. Nothing in the first review was simulated. The
@@ -289,6 +289,70 @@ have. Each was checked against the netlist and the bench named.
        a series nfet switch gated by en (xmcs) was added in its path, and the power-down current
        fell to 41.7 nA at ff_hot in the CI run of the extracted output pair.
      - powerdown_current
+
+Review of the compensation and vst driver changes
+-------------------------------------------------
+
+The design changed the output conveyors' Miller capacitors to 19 and 22 um square for the drawn
+wiring, judged the drawn conveyors by their closed-loop peaking against schematic copies, and gave
+the vst driver a pfet input pair. One reviewer was given the specification, the plan and a
+description of these changes, and rebuilt the blocks concerned in decks of its own. Each finding
+was checked against the netlist and the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Closed-loop peaking need not grow as the phase margin falls: in the reviewer's rebuild the
+       nulling resistor gave x an inductive part, and the peaking moved up and down as the
+       margin fell, so the peaking row could pass a drawn conveyor with too little margin.
+     - major
+     - The drawn bench opens each loop in the extracted output pair at the gate of its
+       inverting input and reads the phase margin; the peaking row is gone. The least margin is
+       61.6 deg at ff_hot (extracted, `signoff sim` on the drawn bench).
+     - stability_output_drawn
+   * - 2
+     - The turning conveyors and the 15 uA levels were not exercised on the drawn netlist, and the
+       wiring loads on the schematic copies were taken before the cell was redrawn.
+     - major
+     - The drawn bench opens all four loops, at idle and at 15 uA either way. The loads on the
+       schematic copies were taken again from the redrawn cell (75 fF on x, 110 fF on hold,
+       50 fF on drive).
+     - stability_output_drawn, stability_output
+   * - 3
+     - At fast transistors with low resistors the nulling resistor may fall below 1/gm of the
+       sourcing output device and leave a right-half-plane zero of about -12 deg.
+     - major
+     - None needed: ff_hot is the fast corner with low resistors and capacitors, and the drawn
+       sourcing conveyor keeps 61.6 deg there.
+     - stability_output_drawn and stability_output at ff_hot
+   * - 4
+     - The pfet-pair vst driver left its tail in triode at ss_cold (about 80 mV against 150 mV),
+       and headroom_tails judged that tail as an nfet tail.
+     - minor
+     - The driver is an nfet pair over a pfet mirror again, with a pfet output at the mirror's
+       current density, so that it has no systematic offset; its tail is an nfet tail, as the
+       headroom bench reads it.
+     - headroom_tails, headroom_vst
+   * - 5
+     - The vst level wakes in about 0.44 us against the plan's share of 0.2 us, and the two
+       drivers draw more supply than the plan's share.
+     - minor
+     - Accepted: the macro's wake-up and supply current are held as a whole.
+     - wakeup, supply_current
+   * - 6
+     - vstp, the pfet pairs and the diodes at W/L = 48 are not in the plan, and the off diodes
+       leak.
+     - minor
+     - Reviewed with the diode levels above; the off leakage is held by the 10 mV mean at
+       ff_hot.
+     - mean_10mv at ff_hot
 
 Later departures from the plan
 ------------------------------

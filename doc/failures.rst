@@ -288,10 +288,15 @@ Systematic offset of the vst driver
 vst sat 12.6 mV under vref at ff_hot, which left headroom_vst at 15.9 mV against the 20 mV
 wanted. The driver's nfet pair worked into a pfet mirror, whose output rested about 1 V above the
 gate voltage of the nfet output device, and the first stage's finite gain turned that imbalance
-into input offset. The driver now has a pfet pair over an nfet mirror, as the vstp driver already
-had, which rests the mirror near the output device's gate. headroom_vst is 25.2 to 25.9 mV at the
-three corners (schematic, `signoff sim` on the headroom bench), and the vst loop's margin at tt rose
-from 59 to 76 deg.
+into input offset. A pfet pair over an nfet mirror, as in the vstp driver, gave headroom_vst 25.2
+to 25.9 mV, but a review found its pfet tail in triode at ss_cold: vdd less vref less the pair's
+gate-source voltage leaves about 80 mV (1.62 V - 0.82 V - 0.72 V) against the 150 mV that a tail
+needs, and headroom_tails did not see it, because it judged the driver's tail as an nfet tail.
+The driver is again an nfet pair over a pfet mirror, and its output is a pfet common source at the
+mirror's current density (W = 60 um against the mirror's 4 um at 15 times the current) over an
+nfet sink on vbn, so that the mirror rests node a at the output device's gate voltage. headroom_vst
+is 25.7 mV at ss_cold and the power-down current 44.0 nA at ff_hot (schematic, `signoff sim` on
+the headroom and powerdown benches).
 
 Output conveyor loops without their copy's gate
 -----------------------------------------------
@@ -313,3 +318,25 @@ at ff_hot kept only 42.1 deg (sourcing) and 48.3 deg (sinking). Nulling resistor
 longer made the sinking loop worse. Miller capacitors of 19 and 22 um square in place of 15 and
 18 um give 64.8 and 58.0 deg at ff_hot with the same loads, and they also cut the 500 kHz gain loss
 at tt from 2.69 % to 2.47 % (schematic). The open-loop copies now carry the extracted loads.
+
+Closed-loop peaking as the check of the drawn conveyors
+-------------------------------------------------------
+
+The drawn conveyors were first judged by the closed-loop peaking of a current into x3 and out of
+x4, against schematic copies with the extracted wiring. A review showed that this peaking need not
+grow as the phase margin falls, since the nulling resistor gives x an inductive part of its own, so
+a drawn loop could lose its margin while the row still passed. The turning conveyors and the
+15 uA levels were not exercised at all. The drawn bench now opens all four loops in the extracted
+output pair at the gates of their inverting inputs and reads their phase margins at idle and at
+15 uA either way: at least 72.1 deg at tt (extracted, `signoff sim` on the drawn bench), against
+77.1 deg on the schematic.
+
+Inductor loop breaks on the whole macro
+---------------------------------------
+
+With the drawn bench's loops broken by 1 GH inductors, the operating point of the whole macro
+with the schematic output pair failed every gmin and source stepping, and ngspice's transient
+operating point then left the inverting gates at 0.33 V while x3 sat at 1.52 V, so that every loop
+read a return ratio of 1e-6. The extracted netlist converged. The breaks are now 1 GOhm resistors,
+which the gates draw no current from: the operating point converges on both netlists, and the
+extracted margin at tt moved from 72.12 to 72.11 deg.

@@ -67,25 +67,6 @@ def port_margin(path, resistance, inductance):
     return min(margins)
 
 
-def peaking(path):
-    """Largest gain of a closed-loop transfer above its value at the first frequency, in dB."""
-    frequency, transfer = complex_vector(path)
-    magnitude = np.abs(transfer)
-    if len(magnitude) < 3 or not np.all(np.isfinite(magnitude)) or magnitude[0] <= 0:
-        raise MeasurementError(f"{path}: the transfer is empty or not finite")
-    if magnitude[-1] >= magnitude[0]:
-        raise MeasurementError(f"{path}: the transfer has not rolled off by {frequency[-1]:g} Hz")
-    return 20 * np.log10(magnitude.max() / magnitude[0])
-
-
-def pair(text):
-    name, files = group(text)
-    pairs = [item.split(":") for item in files]
-    if any(len(item) != 2 or not all(item) for item in pairs):
-        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=FILE:FILE[,FILE:FILE...]")
-    return name, pairs
-
-
 def group(text):
     name, equals, files = text.partition("=")
     files = [item for item in files.split(",") if item]
@@ -103,22 +84,14 @@ def measure(argv):
                              " through the input, from input impedances in FILES")
     parser.add_argument("--coil", type=float, nargs=2, metavar=("OHM", "HENRY"),
                         help="series resistance and inductance of the source")
-    parser.add_argument("--peaking", type=group, action="append", default=[],
-                        help="NAME=FILES, largest closed-loop peaking in FILES, dB")
-    parser.add_argument("--excess", type=pair, action="append", default=[],
-                        help="NAME=A:B[,A:B...], largest peaking of A above that of B, dB")
     args = parser.parse_args(argv)
-    if not (args.group or args.port or args.peaking or args.excess):
-        raise MeasurementError("nothing to measure: give --group, --port, --peaking or --excess")
+    if not args.group and not args.port:
+        raise MeasurementError("nothing to measure: give --group or --port")
     if args.port and not args.coil:
         raise MeasurementError("--port needs --coil")
     figures = [(name, min(phase_margin(path) for path in files)) for name, files in args.group]
     for name, files in args.port:
         figures.append((name, min(port_margin(path, *args.coil) for path in files)))
-    for name, files in args.peaking:
-        figures.append((name, max(peaking(path) for path in files)))
-    for name, pairs in args.excess:
-        figures.append((name, max(peaking(drawn) - peaking(copy) for drawn, copy in pairs)))
     return figures
 
 
