@@ -1,5 +1,16 @@
 import math
+import os
 import sys
+from pathlib import Path
+
+
+def signoff_environment():
+    """The run folder, model header and netlist that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise ValueError(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
 def run(measure, argv=None):

@@ -1,11 +1,10 @@
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from measure import run
+from measure import run, signoff_environment
 from measure.cycles import MeasurementError
 from measure.loop import phase_margin
 
@@ -143,12 +142,7 @@ def measure(argv):
     args = parser.parse_args(argv)
     if args.results:
         return margins(Path(args.results))
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise MeasurementError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+    folder, header, netlist = signoff_environment()
     try:
         simulate(folder, header, netlist)
     except OSError as error:

@@ -1,12 +1,11 @@
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from measure import gain, run
+from measure import gain, run, signoff_environment
 from measure.cycles import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -144,12 +143,7 @@ def measure(argv):
             raise MeasurementError("--write and --log go together")
         return write_code(args.log, args.write)
 
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise MeasurementError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+    folder, header, netlist = signoff_environment()
     try:
         return search(folder, header, netlist)
     except (SimulationError, OSError) as error:

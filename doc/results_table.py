@@ -1,0 +1,123 @@
+"""Results table of the README, from the spec/values.csv that `signoff run` leaves for each
+configuration: one line a row, in the order of the configurations' rows, with its limit and its
+figure at each corner. A row without a figure must be listed in signoff/pending, and reads
+"pending"; any other row without a figure is an error.
+
+python3 doc/results_table.py [--pending FILE] CONFIG=VALUES.CSV [CONFIG=VALUES.CSV ...]
+"""
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def rows(config):
+    """[(name, spec)] of a configuration, its included files first, as signoff orders them."""
+    data = tomllib.loads(Path(config).read_text())
+    found = []
+    if "include" in data:
+        found += rows(data["include"])
+    found += [(spec["name"], spec) for spec in data.get("spec", [])]
+    return found
+
+
+def limit(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        if spec["min"] == -spec["max"]:
+            text = f"+/-{spec['max']:g} {unit}"
+        else:
+            text = f"{spec['min']:g} to {spec['max']:g} {unit}"
+    elif "max" in spec:
+        text = f"at most {spec['max']:g} {unit}"
+    elif "min" in spec:
+        text = f"at least {spec['min']:g} {unit}"
+    else:
+        raise ValueError(f"row {spec['name']} has no limit")
+    return text.strip() + (", stretch" if spec.get("stretch") else "")
+
+
+def number(value):
+    return f"{float(value):.4g}"
+
+
+def figures(path):
+    """{row: {corner: text}} from a values.csv; several values at one corner are samples."""
+    table = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a values.csv of signoff")
+        for line in reader:
+            where = line["where"]
+            corner = where.replace(",", " ").split()[0]
+            if corner not in CORNERS:
+                raise ValueError(f"{path}: unknown corner in {where!r}")
+            entry = table.setdefault(line["row"], {}).setdefault(corner, [])
+            entry.append((float(line["value"]), where, line["netlist"]))
+    text = {}
+    for row, corners in table.items():
+        for corner, values in corners.items():
+            numbers = [value for value, _, _ in values]
+            where = values[0][1]
+            if "sigma of" in where:
+                cell = f"sigma {number(numbers[0])} ({where.split(', ', 1)[1]})"
+            elif len(values) > 1:
+                cell = f"{number(min(numbers))} to {number(max(numbers))} ({len(values)} samples)"
+            else:
+                cell = number(numbers[0])
+            extra = [word for word in where.replace(",", " ").split()[1:] if "=" in word]
+            if extra and "samples" not in cell:
+                cell += f" ({' '.join(extra)})"
+            text.setdefault(row, {})[corner] = cell
+    return text
+
+
+def pending_rows(path):
+    """Row names that a pending list keeps open, from its CONFIG:spec:ROW keys."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.count(":") == 2 and key.split(":")[1] == "spec":
+            names.add(key.split(":")[2])
+    return names
+
+
+def table(pairs, pending=frozenset()):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---" * (2 + len(CORNERS)) + "|"]
+    for config, values in pairs:
+        found = figures(values)
+        for name, spec in rows(config):
+            cells = found.get(name, {})
+            if not cells:
+                if name not in pending:
+                    raise ValueError(f"row {name} has no figure in {values} and is not pending")
+                cells = {CORNERS[0]: "pending"}
+            lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells.get(corner, "") for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 doc/results_table.py")
+    parser.add_argument("--pending", default="signoff/pending", help="the list of open rows")
+    parser.add_argument("pairs", nargs="+", metavar="CONFIG=VALUES.CSV")
+    args = parser.parse_args(argv)
+    pairs = []
+    for pair in args.pairs:
+        config, equals, values = pair.partition("=")
+        if not equals or not config or not values:
+            parser.error(f"{pair!r} is not CONFIG=VALUES.CSV")
+        pairs.append((config, values))
+    try:
+        print(table(pairs, pending_rows(args.pending)))
+    except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+import results_table  # noqa: E402
+
+LIMITS = """
+[[spec]]
+name = "gain"
+figure = "g.e"
+unit = "%"
+min = -2.0
+max = 2.0
+
+[[spec]]
+name = "offset"
+figure = "o.v"
+unit = "mV"
+max = 4.0
+samples = 3
+statistic = "sigma"
+"""
+
+CONFIG = """include = "{limits}"
+
+[[spec]]
+name = "spread"
+figure = "g.s"
+unit = "%"
+min = -2.0
+max = 2.0
+samples = 3
+
+[[spec]]
+name = "model"
+figure = "m.d"
+unit = "pp"
+max = 1.0
+"""
+
+VALUES = """row,where,value,unit,netlist
+gain,tt,-0.0166,%,layout
+gain,ss_cold,-0.144,%,layout
+gain,ff_hot,0.149,%,layout
+offset,"tt, sigma of 3 samples",2.62,mV,layout
+spread,tt seed=2,0.47,%,layout
+spread,tt seed=1,-0.5,%,layout
+spread,tt seed=3,0.1,%,layout
+"""
+
+
+def files(tmp_path, values=VALUES):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.format(limits=limits))
+    csv = tmp_path / "values.csv"
+    csv.write_text(values)
+    pending = tmp_path / "pending"
+    pending.write_text("config:spec:model      not built\nmodel   not built\n")
+    return config, csv, pending
+
+
+def test_table_in_row_order_with_samples_and_sigma(tmp_path):
+    config, csv, pending = files(tmp_path)
+    text = results_table.table([(config, csv)], results_table.pending_rows(pending))
+    lines = text.splitlines()
+    assert [line.split(" | ")[0][2:] for line in lines[2:]] == ["gain", "offset", "spread", "model"]
+    assert lines[2] == "| gain | +/-2 % | -0.0166 | -0.144 | 0.149 |"
+    assert lines[3] == "| offset | at most 4 mV | sigma 2.62 (sigma of 3 samples) |  |  |"
+    # the worst sample either way, whatever the order of the records
+    assert lines[4] == "| spread | +/-2 % | -0.5 to 0.47 (3 samples) |  |  |"
+    assert lines[5] == "| model | at most 1 pp | pending |  |  |"
+
+
+def test_row_without_figure_must_be_pending(tmp_path):
+    config, csv, _ = files(tmp_path)
+    with pytest.raises(ValueError, match="model"):
+        results_table.table([(config, csv)], set())
+
+
+@pytest.mark.parametrize("values", ["nothing,here\n1,2\n", "row,where,value,unit,netlist\ngain,nocorner,1,%,layout\n",
+                                    "row,where,value,unit,netlist\ngain,tt,abc,%,layout\n"])
+def test_garbled_values_fail(tmp_path, values):
+    config, csv, pending = files(tmp_path, values)
+    result = subprocess.run([sys.executable, str(ROOT / "doc/results_table.py"), "--pending", str(pending),
+                             f"{config}={csv}"], capture_output=True, text=True)
+    assert result.returncode != 0 and "error" in result.stderr and result.stdout == ""
+
+
+def test_missing_values_file_fails(tmp_path):
+    config, _, pending = files(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "doc/results_table.py"), "--pending", str(pending),
+                             f"{config}={tmp_path / 'missing.csv'}"], capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
