@@ -216,10 +216,10 @@ concerns the model and is listed with it.
        conveyors that they use alone. The nets that the headroom bench probes inside the output
        pair (each conveyor's Z copy drain and tail) are ports named at the output pair's level,
        so that the schematic and the flat extraction give them the same name. The wire loads
-       left the schematic in the change that added the layout key. The output conveyors'
-       open-loop margins stay on schematic copies.
-     - every headroom and stability row on the extracted netlist; the closed-loop figure on the
-       extracted conveyors is listed as open in signoff/pending
+       left the schematic in the change that added the layout key. The output conveyors' loops
+       are opened inside the flat extraction by the drawn bench, which moves the gates on each
+       held node to a port of their own.
+     - every headroom and stability row on the extracted netlist, and stability_output_drawn
    * - 11
      - A planted layout fault that only patches the script leaves the built GDS as it was, and a
        device moved off its centroid changes neither DRC nor LVS.

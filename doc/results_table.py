@@ -1,7 +1,7 @@
 """Results table of the README, from the spec/values.csv that `signoff run` leaves for each
-configuration: one line a row, in the order of the configurations' rows, with its limit and its
-figure at each corner. A row without a figure must be listed in signoff/pending, and reads
-"pending"; any other row without a figure is an error.
+configuration: one line a row, in the order of the configurations' rows, with its limit, the
+view that it simulates and its figure at each corner. A row without a figure must be listed in
+signoff/pending, and reads "pending"; any other row without a figure is an error.
 
 python3 doc/results_table.py [--pending FILE] CONFIG=VALUES.CSV [CONFIG=VALUES.CSV ...]
 """
@@ -22,6 +22,18 @@ def rows(config):
         found += rows(data["include"])
     found += [(spec["name"], spec) for spec in data.get("spec", [])]
     return found
+
+
+def view(config):
+    """What a configuration's rows simulate: "extracted" where every cell is drawn, else the
+    drawn cells by name, the others being schematics."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    names = library.get("cells", [])
+    drawn = names if "layout" in library else [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+    if not drawn:
+        return "schematic"
+    return "extracted" if set(drawn) >= set(names) else "extracted " + ", ".join(drawn)
 
 
 def limit(spec):
@@ -87,16 +99,17 @@ def pending_rows(path):
 
 
 def table(pairs, pending=frozenset()):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---" * (2 + len(CORNERS)) + "|"]
+    lines = ["| Row | Limit | View | " + " | ".join(CORNERS) + " |", "|---" * (3 + len(CORNERS)) + "|"]
     for config, values in pairs:
         found = figures(values)
+        seen = view(config)
         for name, spec in rows(config):
             cells = found.get(name, {})
             if not cells:
                 if name not in pending:
                     raise ValueError(f"row {name} has no figure in {values} and is not pending")
                 cells = {CORNERS[0]: "pending"}
-            lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells.get(corner, "") for corner in CORNERS) + " |")
+            lines.append(f"| {name} | {limit(spec)} | {seen} | " + " | ".join(cells.get(corner, "") for corner in CORNERS) + " |")
     return "\n".join(lines)
 
 

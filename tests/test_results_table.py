@@ -27,6 +27,13 @@ statistic = "sigma"
 
 CONFIG = """include = "{limits}"
 
+[library]
+cells = ["core", "pair"]
+
+[[cell]]
+name = "pair"
+layout = "pair.gds"
+
 [[spec]]
 name = "spread"
 figure = "g.s"
@@ -70,11 +77,11 @@ def test_table_in_row_order_with_samples_and_sigma(tmp_path):
     text = results_table.table([(config, csv)], results_table.pending_rows(pending))
     lines = text.splitlines()
     assert [line.split(" | ")[0][2:] for line in lines[2:]] == ["gain", "offset", "spread", "model"]
-    assert lines[2] == "| gain | +/-2 % | -0.0166 | -0.144 | 0.149 |"
-    assert lines[3] == "| offset | at most 4 mV | sigma 2.62 (sigma of 3 samples) |  |  |"
+    assert lines[2] == "| gain | +/-2 % | extracted pair | -0.0166 | -0.144 | 0.149 |"
+    assert lines[3] == "| offset | at most 4 mV | extracted pair | sigma 2.62 (sigma of 3 samples) |  |  |"
     # the worst sample either way, whatever the order of the records
-    assert lines[4] == "| spread | +/-2 % | -0.5 to 0.47 (3 samples) |  |  |"
-    assert lines[5] == "| model | at most 1 pp | pending |  |  |"
+    assert lines[4] == "| spread | +/-2 % | extracted pair | -0.5 to 0.47 (3 samples) |  |  |"
+    assert lines[5] == "| model | at most 1 pp | extracted pair | pending |  |  |"
 
 
 def test_row_without_figure_must_be_pending(tmp_path):
@@ -97,3 +104,12 @@ def test_missing_values_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "doc/results_table.py"), "--pending", str(pending),
                              f"{config}={tmp_path / 'missing.csv'}"], capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_view_of_a_configuration(tmp_path):
+    whole = tmp_path / "whole.toml"
+    whole.write_text('[library]\ncells = ["pair"]\nlayout = "{cell}.gds"\n')
+    plain = tmp_path / "plain.toml"
+    plain.write_text('[library]\ncells = ["pair"]\n')
+    assert results_table.view(whole) == "extracted"
+    assert results_table.view(plain) == "schematic"
