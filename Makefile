@@ -2,7 +2,7 @@
 PYTHON ?= python3
 TRIM_LOG = build/signoff/rectifier.sim.trim100/spec/trim100/tt/command.log
 
-.PHONY: all demo test trim crossings layout
+.PHONY: all demo test trim crossings layout extracted
 
 all: demo
 
@@ -18,7 +18,7 @@ doc/demo.png: benches/demo.sp ip/*.spice benches/coil.spice benches/fixture.spic
 	$(PYTHON) -m measure.demo --file build/demo/demo.txt --png $@
 
 # the code of the trim search at tt, 27 c, 1.8 v on the nominal netlist, into ip/trim_code.spice
-trim: layout
+trim: extracted
 	signoff sim signoff/rectifier.toml trim100 --corner tt --samples 0
 	$(PYTHON) -m measure.trim100 --write ip/trim_code.spice --log $(TRIM_LOG)
 
@@ -34,6 +34,19 @@ layout: build/layout/output_pair.gds
 build/layout/output_pair.gds: layout/output_pair.py
 	$(KLAYOUT_PYTHON) layout/output_pair.py
 
+# the netlist that every row simulates for the output pair: Magic's extraction, written by
+# signoff extract, with its parallel fingers merged into one device each. signoff extract copies
+# a cell's own netlist where the configuration names one, so it reads a copy without that key
+extracted: build/merged/output_pair.spice
+
+build/extracted/output_pair.spice: build/layout/output_pair.gds ip/output_pair.spice signoff/output_pair.toml
+	mkdir -p build/extract
+	sed '/^extracted = /d' signoff/output_pair.toml > build/extract/output_pair.toml
+	signoff extract build/extract/output_pair.toml output_pair
+
+build/merged/output_pair.spice: build/extracted/output_pair.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
 doc/output_pair.png: build/layout/output_pair.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
@@ -41,7 +54,7 @@ doc/output_pair.png: build/layout/output_pair.gds layout/picture.py
 # configuration in signoff/
 CONFIGURATIONS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: layout
+test: extracted
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for configuration in $(CONFIGURATIONS); do \

@@ -13,8 +13,8 @@ rsg sgsrc sg 10
 * loop into y and flip the sign of the measured return ratio at low frequency
 vy y sgsrc dc {vin}
 
-* klu, because the default sparse solver gave return ratios that jumped from point to point with
-* the 1 f and 1 gh loop breaks at ss_cold and ff_hot
+* klu, because the default sparse solver gave return ratios that jumped from point to point at
+* ss_cold and ff_hot
 .options klu
 ven en 0 {vdd}
 venb enb 0 0
@@ -31,9 +31,11 @@ xport vdd 0 sgport port en trim3 trim0 trim0 trim0 outpp outnp rectifier
 cloadpp outpp 0 2p
 cloadnp outnp 0 2p
 
+* every loop is opened at an inverting gate: 1 gohm from x holds the gate's dc, which draws no
+* current, and 1 f from an off source injects there for that loop's ac run
 * input conveyor open at fb, with its resistor and the real steering and output stages
 xccii1 vdd 0 en enb vbn vbp sg y fb1 x1 z1 ccii_ab
-lbreak1 x1 fb1 1g
+rbreak1 x1 fb1 1g
 cinject1 fb1 inject1 1
 vinject1 inject1 0 dc 0 ac 0
 xr1a x1 r1a 0 sky130_fd_pr__res_high_po_5p73 l=43.07
@@ -59,11 +61,11 @@ xr5d r5c sg 0 sky130_fd_pr__res_high_po_5p73 l=43.07
 xd4 vstp vstp z5 vst sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xd2 vst vst z5 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdriver vdd 0 en enb vbn vbp vref fbst vst vst_driver
-lbreakst vst fbst 1g
+rbreakst vst fbst 1g
 cinjectst fbst injectst 1
 vinjectst injectst 0 dc 0 ac 0
 xdriverp vdd 0 enb vbn vbp vrefp fbstp vstp vst_sink
-lbreakstp vstp fbstp 1g
+rbreakstp vstp fbstp 1g
 cinjectstp fbstp injectstp 1
 vinjectstp injectstp 0 dc 0 ac 0
 
@@ -74,7 +76,7 @@ vinjectstp injectstp 0 dc 0 ac 0
 * output conveyors open at fb, each with the x load that it has in the macro
 * ccii3 sinks the current that d1 brings from a diode node
 xs3 vdd 0 en enb vbn vbp vrefp xs3 fbs3 ds3 zs3 cs3 ts3 conveyor_sink
-lbreaks3 xs3 fbs3 1g
+rbreaks3 xs3 fbs3 1g
 cinjects3 fbs3 injects3 1
 vinjects3 injects3 0 dc 0 ac 0
 * the gate of ccii3's z- copy, which loads its drive node in the macro
@@ -87,7 +89,7 @@ cds3 ds3 0 {cdrive}
 xrs3 zs3 sg s3t0 s3t1 s3t2 s3t3 s3t4 s3t5 s3t6 s3t7 s3t8 s3t9 s3t10 s3t11 s3t12 s3t13 s3t14 0 tap_string
 * ccii4 sources the current that d3 takes to a diode node
 xs4 vdd 0 en enb vbn vbp vref xs4 fbs4 ds4 zs4 cs4 ts4 conveyor_source
-lbreaks4 xs4 fbs4 1g
+rbreaks4 xs4 fbs4 1g
 cinjects4 fbs4 injects4 1
 vinjects4 injects4 0 dc 0 ac 0
 * the gate of ccii4's z- copy
@@ -100,7 +102,7 @@ cds4 ds4 0 {cdrive}
 xrs4 zs4 sg s4t0 s4t1 s4t2 s4t3 s4t4 s4t5 s4t6 s4t7 s4t8 s4t9 s4t10 s4t11 s4t12 s4t13 s4t14 0 tap_string
 * turning conveyor of ccii3's z-, fed by its copy device and cancel stack
 xt3 vdd 0 en enb vbn vbp vref xt3 fbt3 dt3 zt3 ct3 tt3 conveyor_source
-lbreakt3 xt3 fbt3 1g
+rbreakt3 xt3 fbt3 1g
 cinjectt3 fbt3 injectt3 1
 vinjectt3 injectt3 0 dc 0 ac 0
 it3 xt3 0 dc {iload}
@@ -110,7 +112,7 @@ cdt3 dt3 0 {cdrive}
 xrt3 zt3 sg t3t0 t3t1 t3t2 t3t3 t3t4 t3t5 t3t6 t3t7 t3t8 t3t9 t3t10 t3t11 t3t12 t3t13 t3t14 0 tap_string
 * turning conveyor of ccii4's z-
 xt4 vdd 0 en enb vbn vbp vref xt4 fbt4 dt4 zt4 ct4 tt4 conveyor_sink
-lbreakt4 xt4 fbt4 1g
+rbreakt4 xt4 fbt4 1g
 cinjectt4 fbt4 injectt4 1
 vinjectt4 injectt4 0 dc 0 ac 0
 it4 vdd xt4 dc {iload}

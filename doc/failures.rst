@@ -340,3 +340,25 @@ operating point then left the inverting gates at 0.33 V while x3 sat at 1.52 V, 
 read a return ratio of 1e-6. The extracted netlist converged. The breaks are now 1 GOhm resistors,
 which the gates draw no current from: the operating point converges on both netlists, and the
 extracted margin at tt moved from 72.12 to 72.11 deg.
+
+Slow sign-off on the extracted output pair
+------------------------------------------
+
+With the output pair extracted, the whole CI took 36 min 10 s on 8 cores against the 30 minutes
+aimed at (the rectifier's signoff run 1856 s, on commit 9ceea49). Magic writes each finger as a
+device of its own, 728 transistors where the schematic has 106 instances, so every simulation of
+the macro took about three times as long as on the schematic. layout/merge_fingers.py now writes
+Magic's netlist with the fingers of one kind, size and nets merged into one device whose m and
+mult are their count, and every row simulates that netlist; the pex check of
+signoff/output_pair.toml matches it against the schematic. At tt without mismatch it gives the
+same operating point to seven digits and the same outputs over a 10 us transient of the trim
+fixture to 0.2 uV, in 5.0 s against 14.7 s (scratch deck, not kept). The kit's models scale a
+device's threshold mismatch as 1/sqrt(w l mult), so mult keeps the fingers' mean: over 240 seeds
+at tt, the drain current of an nfet_01v8_lvt of w = 60 um, l = 1 um at V_GS = 0.6 V had a
+sigma/mean of 0.866 % as eight separate fingers, 0.891 % as one merged device and 0.997 % as one
+wide device (scratch deck, not kept). The mismatch rows draw anew: over the 30 samples of trim100
+at tt the sigma of outn's trimmed gain error went from 0.542 % to 0.625 %, and of outp's from
+0.222 % to 0.251 % (`signoff sim` at tt, 7 min 28 s against 2 min 29 s), within the spread that
+30 samples give. The stability bench's loop breaks also became 1 GOhm resistors, as in the drawn
+bench, since the operating point behind each of its 24 ac runs then converges sooner: at tt
+it ran in 81 s against 171 s, with the same margins to 0.002 deg.
