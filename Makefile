@@ -23,7 +23,7 @@ trim: extracted
 	$(PYTHON) -m measure.trim100 --write ip/trim_code.spice --log $(TRIM_LOG)
 
 # the shortest bench of each block at the crossings of the specification's ranges, outside ci
-crossings:
+crossings: extracted
 	$(PYTHON) crossings/run.py
 
 # the drawn output pair

@@ -23,8 +23,22 @@ ratios and trimmed by a 4-bit code.
             +----------------+
 ```
 
+![Output pair layout](doc/output_pair.png)
+
+The drawn output pair (218 um by 206 um) holds the sinking and the sourcing side with each
+conveyor's output device and Z copies in one common-centroid row with dummies, their cascodes in
+a row of the same order, R5 and R6 interleaved unit by unit with a dummy at each end, and the two
+tap trees above the strings. Its own configuration, signoff/output_pair.toml, checks it with
+KLayout, Magic and netgen, matches the merged netlist against the schematic, and simulates the
+extracted block alone at three corners.
+
 The four blocks are hand-written SPICE subcircuits in ip/, joined by ip/rectifier.spice. The
-output pair is also drawn, by layout/output_pair.py, and every row simulates its extraction.
+output pair is also drawn, by layout/output_pair.py, and every row simulates its extraction:
+Magic's netlist with wire capacitance, written by `signoff extract`, in which
+layout/merge_fingers.py merges the parallel fingers of each device into one instance with m and
+mult set to their count (the kit's models scale mismatch by mult). That netlist simulates about
+three times as fast and gives the same operating point to seven digits at tt (Design failures,
+"Slow sign-off on the extracted output pair").
 
 | Block | File | Contents |
 |---|---|---|
@@ -40,14 +54,6 @@ while an off nfet diode and an off pfet diode in series across the gap pass unde
 The wells of D1 and D4 sit on vst, above their cathodes by the gap. A conducting D1 therefore keeps
 only part of its drop across its source-well junction, and an off diode has its well reverse
 biased, which cuts its leakage at 85 C.
-
-![Output pair layout](doc/output_pair.png)
-
-The drawn output pair (218 um by 207 um) holds the sinking and the sourcing side with each
-conveyor's output device and Z copies in one common-centroid row with dummies, their cascodes in
-a row of the same order, R5 and R6 interleaved unit by unit with a dummy at each end, and the two
-tap trees above the strings. Its own configuration, signoff/output_pair.toml, checks it with
-KLayout, Magic and netgen and simulates the extracted block alone at three corners.
 
 ## Pins
 
@@ -74,72 +80,72 @@ ip/trim_code.spice, which every bench includes. The current code is 8.
 
 ## Results
 
-The figures below come from the CI run of the commit titled "Every row simulates the extracted
-output pair" (`.ci/run` on a clean clone with an empty HOME and the shared limits beside it,
-2026-12-25), taken from spec/values.csv of each configuration. Every row of
-signoff/rectifier.toml simulates the output pair extracted from its layout (wire capacitance
-only) with the other three blocks as schematics, at trim code 8. The two output_pair rows are
-the drawn block alone, from signoff/output_pair.toml, on its extraction. Mismatch rows use the 30
-fixed-seed samples at tt. The project's own rows follow the specification's rows, and figures
-are in each row's unit.
+The figures below come from the CI run of commit fbfb0f5, titled "Every row simulates Magic's
+extraction of the output pair with its parallel fingers merged" (`.ci/run` on a clean clone with
+an empty HOME and the shared limits beside it, 2026-12-25), and were taken from spec/values.csv of
+each configuration by doc/results_table.py, which wrote the table. "extracted output_pair" means
+the output pair extracted from its layout (wire capacitance only, fingers merged) with the other
+three blocks as schematics; signoff words those rows "on the schematic" in its log, because three
+blocks have no layout. The two output_pair rows are the drawn block alone, from
+signoff/output_pair.toml. Every row runs at trim code 8. Mismatch rows use 30 fixed-seed samples
+at tt; "min to max" is the worst sample either way. The project's own rows follow the
+specification's rows, and figures are in each row's unit.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| gain_100k | +/-2 % | -0.0166 | -0.144 | -0.149 |
-| gain_100k_trimmed_mismatch | +/-2 % | -0.501 to 0.473 (30 samples at tt) |  |  |
-| gain_500k | +/-5 % | -3.49 | -3.26 | -3.58 |
-| mean_10mv | 5.866 to 6.866 mV | 6.11 | 5.97 | 6.14 |
-| offset_mismatch | 4 mV | sigma 2.62 (30 samples at tt) |  |  |
-| wakeup | 2 us | 1.14 | 1.7 | 0.927 |
-| startup | 0.95 to 1.05 | 1 | 1 | 1 |
-| supply_current | 500 uA | 193.4 |  |  |
-| powerdown_current | 500 nA |  |  | 41.7 |
-| fullwave_tt | 2 % | 0.0839 |  |  |
-| fullwave | 2 % | 0.0839 | 0.742 | 0.469 |
-| stability_input | 45 deg | 49.2 | 50.1 | 49.1 |
-| stability_output | 45 deg | 68.8 | 73.9 | 58.2 |
-| model_agreement | 1 pp | not built | | |
-| gain_1m | +/-5 %, stretch | -25.5 | -25.8 | -25.0 |
-| wakeup_fast | 1 us, stretch | 1.14 | 1.7 | 0.927 |
-| gain_100k_outn | +/-2 % | 0.0121 | -0.0672 | -0.142 |
-| gain_100k_outn_trimmed_mismatch | +/-2 % | -1.24 to 1.24 (30 samples at tt) |  |  |
-| stability_vst | 45 deg | 60.2 | 52.2 | 62.7 |
-| headroom_z_input_n | 0 mV | 58.4 | 30.1 | 76.0 |
-| headroom_z_input_p | 0 mV | 327.0 | 26.7 | 577.9 |
-| headroom_z_output_n | 0 mV | 76.8 | 57.2 | 100.4 |
-| headroom_z_output_p | 0 mV | 132.6 | 33.7 | 241.1 |
-| headroom_tails | 0 mV | 74.6 | 26.7 | 111.1 |
-| headroom_input_drains | 0 mV | 326.0 | 67.2 | 570.6 |
-| headroom_vst | 0 mV | 19.7 | 24.2 | 15.9 |
-| headroom_stack | 0 mV | 632.2 | 68.2 | 949.7 |
-| headroom_junction | 15 nA | 0.0251 | 0.0024 | 0.294 |
-| headroom_junction_hot | 15 nA | 0.436 (temp=85) | 1.18 (temp=85) |  |
-| headroom_shunt | 10 nA | 0.0446 | 0.0009 | 0.997 |
-| headroom_trim_path | 10 kOhm | 2.16 | 7.42 | 0.779 |
-| stability_input_port | 45 deg | 58.3 | 63.2 | 52.3 |
-| trim_steps | 0.25 % | 0.0955 | 0.166 | 0.0682 |
-| output_pair_gain | +/-2 % | -0.122 | -0.0951 | -0.132 |
-| output_pair_halves | 2 % | 0.0522 | 0.0731 | 0.0316 |
+| Row | Limit | View | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| gain_100k | +/-2 % | extracted output_pair | -0.018 | -0.1473 | -0.1497 |
+| gain_100k_trimmed_mismatch | +/-2 % | extracted output_pair | -0.4753 to 0.4438 (30 samples) |  |  |
+| gain_500k | +/-5 % | extracted output_pair | -3.105 | -2.999 | -3.252 |
+| mean_10mv | 5.866 to 6.866 mV | extracted output_pair | 6.107 | 5.97 | 6.144 |
+| offset_mismatch | at most 4 mV | extracted output_pair | sigma 2.808 (sigma of 30 samples) |  |  |
+| wakeup | at most 2 us | extracted output_pair | 1.181 | 1.728 | 0.9422 |
+| startup | 0.95 to 1.05 | extracted output_pair | 1 | 1 | 1 |
+| supply_current | at most 500 uA | extracted output_pair | 211.3 |  |  |
+| powerdown_current | at most 500 nA | extracted output_pair |  |  | 44.42 |
+| fullwave_tt | at most 2 % | extracted output_pair | 0.1613 |  |  |
+| fullwave | at most 2 % | extracted output_pair | 0.1613 | 0.6655 | 0.5173 |
+| stability_input | at least 45 deg | extracted output_pair | 49.35 | 50.65 | 49.2 |
+| stability_output | at least 45 deg | extracted output_pair | 72.6 | 77.19 | 59.88 |
+| model_agreement | at most 1 pp | extracted output_pair | pending |  |  |
+| gain_1m | +/-5 %, stretch | extracted output_pair | -23.83 | -24.15 | -23.62 |
+| wakeup_fast | at most 1 us, stretch | extracted output_pair | 1.181 | 1.728 | 0.9422 |
+| gain_100k_outn | +/-2 % | extracted output_pair | 0.0108 | -0.07 | -0.142 |
+| gain_100k_outn_trimmed_mismatch | +/-2 % | extracted output_pair | -1.48 to 1.523 (30 samples) |  |  |
+| stability_vst | at least 45 deg | extracted output_pair | 70.91 | 74.43 | 67.82 |
+| headroom_z_input_n | at least 0 mV | extracted output_pair | 57.95 | 29.54 | 78.19 |
+| headroom_z_input_p | at least 0 mV | extracted output_pair | 325.1 | 25.93 | 575.2 |
+| headroom_z_output_n | at least 0 mV | extracted output_pair | 76.81 | 57.23 | 100.4 |
+| headroom_z_output_p | at least 0 mV | extracted output_pair | 132.6 | 33.66 | 241.1 |
+| headroom_tails | at least 0 mV | extracted output_pair | 74.6 | 26.71 | 111.1 |
+| headroom_input_drains | at least 0 mV | extracted output_pair | 326 | 67.22 | 570.6 |
+| headroom_vst | at least 0 mV | extracted output_pair | 25.91 | 25.78 | 25.86 |
+| headroom_stack | at least 0 mV | extracted output_pair | 632.1 | 68.27 | 949.7 |
+| headroom_junction | at most 15 nA | extracted output_pair | 0.0215 | 0.0023 | 0.2341 |
+| headroom_junction_hot | at most 15 nA | extracted output_pair | 0.3716 (temp=85) | 1.079 (temp=85) |  |
+| headroom_shunt | at most 10 nA | extracted output_pair | 0.0515 | 0.0009 | 1.118 |
+| headroom_trim_path | at most 10 kOhm | extracted output_pair | 2.161 | 7.422 | 0.7793 |
+| stability_input_port | at least 45 deg | extracted output_pair | 58.32 | 63.24 | 52.33 |
+| stability_output_drawn | at least 45 deg | extracted output_pair | 72.12 | 77.08 | 61.61 |
+| trim_steps | at most 0.25 % | extracted output_pair | 0.0959 | 0.1664 | 0.0681 |
+| output_pair_gain | +/-2 % | extracted | -0.125 | -0.0964 | -0.1365 |
+| output_pair_halves | at most 2 % | extracted | 0.0815 | 0.1172 | 0.0513 |
 
-That run ended in SIGNOFF PASS for signoff/output_pair.toml (DRC, LVS, extraction, its rows and its
-planted layout fault, in 96 s) and in SIGNOFF FAIL for signoff/rectifier.toml after 2027 s, with
-model_agreement open and its planted circuit fault not caught. That fault had narrowed a device
-of the output pair's schematic, which the extracted layout no longer reads. It now narrows the
-input conveyors' pfet Z copy, and the CI run of that change caught it on fullwave_tt, ending in
-SIGNOFF OPEN with model_agreement open (signoff run of signoff/rectifier.toml 2031 s). The whole
-CI took longer than the 30 minutes aimed at, mostly in the stability bench, whose two whole
-macros are now extracted.
+That run took 7 min 6 s in all on 8 cores. It ended in SIGNOFF PASS for signoff/output_pair.toml
+(DRC, LVS, the extraction, its rows and its planted layout fault, caught by LVS; wall time 31 s),
+and in SIGNOFF OPEN for signoff/rectifier.toml (wall time 378 s), where only model_agreement is
+open, as the Verilog-A model is not built yet, and the planted circuit fault is caught by
+fullwave_tt (13.5 % at tt).
 
-The figures to note against the plan's budgets: gain_500k is about -3.5 % against a budget of
-3 %, and the stretch row gain_1m about -25 %. In signoff runs on the schematic before and after
+The figures to note against the plan's budgets: gain_500k is -3.0 to -3.3 % against a budget of
+3 %, and the stretch row gain_1m about -24 %. In signoff runs on the schematic before and after
 the output conveyors' devices were lengthened, with their larger compensation, gain_500k at
-ff_hot went from -2.1 % to -3.1 % and gain_1m from -9.5 % to -22.9 %. The later changes, the
-extraction among them, took a further 0.5 % and 2.2 % at ff_hot. Wake-up takes 1.70 us at ss_cold against 2 us.
-The stability_output margins are open loops on schematic copies of the output conveyors, since a
-loop inside the flat extraction cannot be opened; the closed-loop figure on the extracted
-conveyors is not built yet.
+ff_hot went from -2.1 % to -3.1 % and gain_1m from -9.5 % to -22.9 %. Wake-up takes 1.73 us at
+ss_cold against 2 us. The stability_output margins are open loops on schematic copies of the
+output conveyors with the extracted wiring loads; stability_output_drawn opens the same four loops
+inside the extracted netlist, at the gates of their inverting inputs, and reads at least 61.6 deg
+at ff_hot.
 
-D1's source-well junction current at the 15 uA peak is at most 1.18 nA (ss_cold at 85 C). In
+D1's source-well junction current at the 15 uA peak is at most 1.08 nA (ss_cold at 85 C). In
 silicon the n-well is the base of a vertical PNP that takes part of that current to the
 substrate, and the simulation returns all of it to the well. Were all of it lost, the positive
 half would lose under 0.01 % of its peak, so it costs no measurable gain error.
@@ -147,25 +153,27 @@ half would lose under 0.01 % of its peak, so it costs no measurable gain error.
 The shortest bench of each block was also run outside CI at the crossings of the specification's
 ranges (slow and cold, fast and hot at 1.62 V, slow and hot, and slow transistors against fast
 resistors and back) by `make crossings`, which writes crossings/results.rst with the commit that
-it ran on. Every row was met there except trim_steps at slow transistors with low resistors
-(0.328 % against 0.25 %), which is listed in signoff/pending. Open items, with their figures and
-reasons, are in signoff/pending.
+it ran on (ff4f4cb, with the output pair extracted finger by finger). Every row was met there
+except trim_steps at slow transistors with low resistors (0.330 % against 0.25 %), which is listed
+in signoff/pending. Open items, with their figures and reasons, are in signoff/pending.
 
 ## Use
 
 `make` runs the typical-corner demonstration on the schematic, a 100 kHz carrier stepped from 10
 to 150 mVpeak, and draws doc/demo.png. `make layout` draws the output pair into
-build/layout/output_pair.gds, and `make doc/output_pair.png` draws its picture. `make trim` runs the
-trim search, and `make crossings` the crossings runs. `make test` runs what CI runs: the unit tests
-of the measurements in measure/, the layout, then `signoff run` on each configuration in signoff/
-with its wall time, and then prints the pending list.
+build/layout/output_pair.gds, `make extracted` writes its merged extraction into
+build/merged/output_pair.spice, and `make doc/output_pair.png` draws its picture. `make trim`
+runs the trim search, and `make crossings` the crossings runs. `make test` runs what CI runs: the
+unit tests of the measurements in measure/, the layout and its extraction, then `signoff run` on
+each configuration in signoff/ with its wall time, and then prints the pending list.
 
 ![Demonstration at tt](doc/demo.png)
 
 The project needs ngspice, Magic, netgen and KLayout with its Python module, the SKY130 PDK under
-$PDK_ROOT, Python 3 with the packages in requirements.txt, and signoff, the sign-off tool that holds every figure to the specification.
-signoff's last line is its verdict, and only SIGNOFF PASS is signed off. Every row that is not met
-yet, and every part that is not built yet, stands with its reason in signoff/pending.
+$PDK_ROOT, Python 3 with the packages in requirements.txt, and signoff, the sign-off tool that
+holds every figure to the specification. signoff's last line is its verdict, and only SIGNOFF
+PASS is signed off. Every row that is not met yet, and every part that is not built yet, stands
+with its reason in signoff/pending.
 
 doc/design_review.rst holds the design review of the plan, and doc/failures.rst the design
 failures met on the way.
