@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,15 @@ def signoff_environment():
                 os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         raise ValueError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+
+
+# ngspice lines that void a run: its errors, aborted analyses, singular matrices and stalled steps
+NGSPICE_FAULT = re.compile(r"\berror\b|aborted|singular|timestep too small", re.I)
+
+
+def ngspice_faults(lines):
+    """The lines of an ngspice log that void its run, stripped."""
+    return [line.strip() for line in lines if NGSPICE_FAULT.search(line)]
 
 
 def run(measure, argv=None):

@@ -1,10 +1,9 @@
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from measure import run, signoff_environment
+from measure import ngspice_faults, run, signoff_environment
 from measure.cycles import MeasurementError
 from measure.loop import phase_margin
 
@@ -123,8 +122,7 @@ def simulate(folder, header, netlist):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "drawn.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    faults = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b|aborted|singular|timestep too small", line, re.I)]
+    faults = ngspice_faults((result.stdout + result.stderr).splitlines())
     if result.returncode != 0 or faults:
         raise MeasurementError(f"ngspice: {faults[0] if faults else f'exit {result.returncode}'}")
 

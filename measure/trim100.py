@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import gain, run, signoff_environment
+from measure import gain, ngspice_faults, run, signoff_environment
 from measure.cycles import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,8 +71,7 @@ class Session:
             output.append(line)
         else:
             raise SimulationError(f"ngspice ended before {lines[-1]!r} finished")
-        faults = [line.strip() for line in output
-                  if re.search(r"\berror\b|aborted|singular|timestep too small", line, re.I)]
+        faults = ngspice_faults(output)
         if faults:
             raise SimulationError(f"{lines[-1]!r}: {faults[0]}")
         return output
