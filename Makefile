@@ -2,7 +2,7 @@
 PYTHON ?= python3
 TRIM_LOG = build/signoff/rectifier.sim.trim100/spec/trim100/tt/command.log
 
-.PHONY: all demo test trim crossings layout extracted
+.PHONY: all demo test trim crossings layout extracted model long
 
 all: demo
 
@@ -50,11 +50,31 @@ build/merged/output_pair.spice: build/extracted/output_pair.spice layout/merge_f
 doc/output_pair.png: build/layout/output_pair.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
+# the verilog-a model, compiled for ngspice
+model: build/model/rectifier.osdi
+
+build/model/rectifier.osdi: model/rectifier.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# records of the model over a thousand duty cycles at each corner, each fitted by the model
+# bench, into model/long_records.csv
+LONG_CORNERS = tt ss_cold ff_hot
+
+long: extracted model
+	for corner in $(LONG_CORNERS); do \
+	  signoff sim signoff/rectifier.toml model --corner $$corner --out build/long/fit_$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.long --windows 1000 --folder build/long --write model/long_records.csv \
+	  --table doc/model_fit.rst \
+	  --commit $$(git rev-parse --short HEAD) \
+	  $(foreach corner,$(LONG_CORNERS),--card $(corner)=build/long/fit_$(corner)/spec/model/$(corner)/fitted.spice)
+
 # what ci runs: unit tests of the measurements, the layout, then the whole sign-off of every
 # configuration in signoff/
 CONFIGURATIONS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: extracted
+test: extracted model
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for configuration in $(CONFIGURATIONS); do \
