@@ -58,17 +58,17 @@ build/model/rectifier.osdi: model/rectifier.va
 	openvaf $< -o $@
 
 # records of the model over a thousand duty cycles at each corner, each fitted by the model
-# bench, into model/long_records.csv
+# bench, into model/long_records.csv and doc/model_fit.rst. make -j3 long fits the corners at once
 LONG_CORNERS = tt ss_cold ff_hot
 
-long: extracted model
-	for corner in $(LONG_CORNERS); do \
-	  signoff sim signoff/rectifier.toml model --corner $$corner --out build/long/fit_$$corner || exit 1; \
-	done
+long: $(LONG_CORNERS:%=build/long/card_%.spice)
 	$(PYTHON) -m model.long --windows 1000 --folder build/long --write model/long_records.csv \
-	  --table doc/model_fit.rst \
-	  --commit $$(git rev-parse --short HEAD) \
-	  $(foreach corner,$(LONG_CORNERS),--card $(corner)=build/long/fit_$(corner)/spec/model/$(corner)/fitted.spice)
+	  --table doc/model_fit.rst --commit $$(git rev-parse --short HEAD) \
+	  $(foreach corner,$(LONG_CORNERS),--card $(corner)=build/long/card_$(corner).spice)
+
+build/long/card_%.spice: extracted model
+	signoff sim signoff/rectifier.toml model --corner $* --out build/long/fit_$*
+	cp build/long/fit_$*/spec/model/$*/fitted.spice $@
 
 # what ci runs: unit tests of the measurements, the layout, then the whole sign-off of every
 # configuration in signoff/

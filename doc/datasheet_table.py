@@ -9,7 +9,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from results_table import CORNERS, figures, limit, pending_rows, rows, view
+from results_table import CORNERS, config_pairs, figures, limit, pending_rows, rows, view
 
 SCRIPT = "doc/datasheet_table.py"
 BEGIN = ".. begin characteristics"
@@ -152,12 +152,7 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending", help="the list of open rows")
     parser.add_argument("pairs", nargs="+", metavar="CONFIG=VALUES.CSV")
     args = parser.parse_args(argv)
-    pairs = []
-    for pair in args.pairs:
-        config, equals, values = pair.partition("=")
-        if not equals or not config or not values:
-            parser.error(f"{pair!r} is not CONFIG=VALUES.CSV")
-        pairs.append((config, values))
+    pairs = config_pairs(parser, args.pairs)
     try:
         entries, known = collect(pairs, pending_rows(args.pending))
         path = Path(args.datasheet)

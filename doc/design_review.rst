@@ -7,8 +7,7 @@ Changes that the design made to the plan were reviewed in turn by a reviewer who
 only the specification, the plan and a description of the changes.
 Each finding is listed with its failing case, its severity, the fix that the design carries, and
 the bench or test of this project that covers it. Nothing in the first review was simulated. The
-second review's cases 1 to 4 and 6 were each run on the bench named in the last column, and case 5
-waits for the model.
+second review's cases were each run on the bench named in the last column.
 
 First review
 ------------
@@ -124,18 +123,20 @@ Second review
      - A model with no enable, and with its pole after the absolute value, gives the same gain
        error at every frequency and ignores power-down.
      - major
-     - The model is not built yet. It must take en with an off state and a fitted wake-up
-       response, put its pole on vin ahead of the absolute value, and be compared with the
-       transistors at 500 kHz and over one enable cycle as well as at 100 kHz.
-     - listed as open in signoff/pending
+     - The model takes en, rests both outputs at sg and draws idd_off while it is low, and wakes
+       through two fitted first-order lags. Its pole is on vin ahead of the absolute value, so
+       bandwidth moves the cycle mean. The model bench compares it with the transistors at
+       100 kHz, at 500 kHz and from an enable edge, at every corner.
+     - model_agreement, model_500k and model_wakeup
    * - 6
      - halves_pct and gain_diff_pp have only an upper limit, so a signed figure passes a fault of
        the other sign.
      - major
      - halves_pct is the magnitude of the difference of the half-period means, tested with
-       unequal halves in both orders. gain_diff_pp must be a magnitude too when the model is
-       built.
-     - tests of measure.gain, model (open)
+       unequal halves in both orders. gain_diff_pp and gain_diff_500k_pp are the larger
+       magnitude of the two outputs' differences, tested with the model above and below the
+       transistors on either output.
+     - tests of measure.gain and measure.model
 
 Review of the changes made during design
 ----------------------------------------
@@ -353,6 +354,124 @@ was checked against the netlist and the bench named.
      - Reviewed with the diode levels above; the off leakage is held by the 10 mV mean at
        ff_hot.
      - mean_10mv at ff_hot
+
+Model
+-----
+
+Finding 13 of the review of the layout and model plans concerns the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With one unit of R2 left out, a fit to the blocks measures the same high gain of the
+       negative half that the transistors have, so gain_diff_pp stays near zero and an
+       agreement row cannot catch a block slip.
+     - major
+     - The planted fault short_r2_string leaves one unit of R2 out of its string in the input
+       pair, and is aimed at long_gain, which judges the model's long record against 2/pi with
+       the specification's 2 % of slope. long_mean_10mv holds its 10 mVpeak windows to the
+       specification's 0.5 mV. In a run at tt on a patched copy the model followed the slip
+       (gain_diff_pp 0.016 pp) and long_gain read 16.6 %.
+     - the fault short_r2_string, long_gain, long_mean_10mv
+
+Review of the model
+~~~~~~~~~~~~~~~~~~~
+
+One reviewer was given the specification, the plan and the model (the Verilog-A source, its fit,
+the model bench and the long records). It ran the model in about twenty small ngspice decks of its
+own and compared it with the transistor records that the ss_cold and ff_hot fits were made from.
+It ran no transistor simulation. The figures below are the reviewer's, from those records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The input side's currents are read in the same run of the whole macro that gives the
+       transistors' gain errors and wake-up time, so gain_diff_pp and gain_diff_500k_pp hold
+       only the output pair's static fit and the model's form. At ss_cold the blocks' figures
+       alone give -0.156 % against -0.144 % for the macro.
+     - major
+     - None to the fit. With x3 and x4 held by ideal sources the input side misses half of the
+       loss at 500 kHz (Design failures, "Model pole fitted on ideally held diode nodes"), so it
+       is fitted with the output pair as its load. The datasheet states what the agreement rows
+       hold.
+     - model_agreement and model_500k, as stated in the datasheet
+   * - 2
+     - For about 0.5 us after the enable edge the transistors' outputs swing the wrong way, outp
+       by up to -91 mV at ss_cold, while the model only lags, and model_wakeup judges only the
+       last instant at which the outputs differ by 1 mV.
+     - major
+     - None in the model. The datasheet states the swing, and the long records measure each
+       window from 10 us after its edge.
+     - not covered by any row
+   * - 3
+     - wrdata writes times to 9 digits, so after 1 ms steps under 10 ps at the edges print as
+       equal times and the long record of 1000 windows is refused.
+     - major
+     - The long record's deck sets numdgt to 15 before wrdata.
+     - make long (1000 windows), and the 20-window record of the model bench, which ends at
+       1.41 ms
+   * - 4
+     - The two wake-up lags were each fitted alone and then multiplied, so the model woke about
+       0.13 us late by construction, and the peak came from the transresistance alone.
+     - minor
+     - The peak is now the fitted gain times the carrier. The product of the two lags is kept,
+       because blocks that wake together add their errors. Scaling both lags so that their
+       product settled with the later block was tried: it gave 0.06 and 0.01 us at ss_cold and
+       ff_hot but 0.245 us at tt, against 0.3 us, so it was dropped.
+     - model_wakeup, tests of model.fit
+   * - 5
+     - The supply current was a constant, 136 uA at ss_cold against 176 uA for the macro at
+       150 mVpeak.
+     - minor
+     - idd_signal, the rise of the supply current's cycle mean between 50 and 100 mVpeak, adds
+       a term in the rectified carrier. The sg return current is not modelled, as the datasheet
+       states.
+     - tests of the model (test_model_va)
+   * - 6
+     - The outputs sat behind a fixed 10 kOhm, so a 100 kOhm load gave 0.9 pp less loss than the
+       transistors at ss_cold.
+     - minor
+     - r_string is fitted from the output pair's transresistance, and the outputs sit behind
+       r_string (0.92 + 0.01 k). The trim path's resistance is left out, as the datasheet states.
+     - tests of the model (test_model_va)
+   * - 7
+     - The outputs never clip: a 1 Vpeak input drives outp to 1.898 V on 1.62 V.
+     - minor
+     - None. The datasheet limits the model to the specification's carrier range.
+     - not covered by any row
+   * - 8
+     - The dead zone is fitted at 10 mVpeak and 100 kHz only. At ss_cold the model's means at 50
+       and 100 mVpeak are 0.12 mV high, the gain from 10 to 50 mVpeak differs by 0.44 pp, and at
+       500 kHz the means differ by up to 0.45 mV.
+     - minor
+     - None. The datasheet states it.
+     - not covered by any row
+   * - 9
+     - The fitted offsets are the nominal ones, under 0.2 mV, while the offset's mismatch sigma is
+       near 3 mV.
+     - minor
+     - None. The datasheet states that offset_p and offset_n may be set per sample.
+     - offset_mismatch, on the transistors
+
+The reviewer found sound the model's trim law (codes 0 and 15 give -8.145 % and +6.832 %), its off
+state at sg, its convergence at en edges, pulses and slow ramps, the absence of cross, timer,
+transition, idtmod and absdelay, and the out-of-range parameter check, which ngspice reports as an
+error that voids the run. It did not check the planted fault, the tt corner, or the transistors at
+other carrier phases, at 1 MHz or at other supplies.
 
 Later departures from the plan
 ------------------------------

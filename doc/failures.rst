@@ -362,3 +362,27 @@ at tt the sigma of outn's trimmed gain error went from 0.542 % to 0.625 %, and o
 30 samples give. The stability bench's loop breaks also became 1 GOhm resistors, as in the drawn
 bench, since the operating point behind each of its 24 ac runs then converges sooner: at tt
 it ran in 81 s against 171 s, with the same margins to 0.002 deg.
+
+Model pole fitted on ideally held diode nodes
+---------------------------------------------
+
+The model's first fit took the input side's currents with x3 and x4 held at vrefp and vref by
+ideal sources. At tt those currents lost 1.5 % of gain at 500 kHz, while the whole macro lost
+3.1 %, so the fitted pole left the model 1.6 pp above the transistors against the 1.5 pp of
+model_500k. The output pair alone, fed with ideal rectified currents, lost nothing at 500 kHz,
+and neither did the steering and output pair fed with ideal Z currents. With the output pair as
+the load, x4 swings 0.32 V peak to peak at 150 mVpeak and 500 kHz, which CCII4's loop cannot hold,
+and that swing costs the rest. A 1 kOhm resistor in place of the ideal hold changed nothing, and
+with ideal holds the woken currents also kept a 0.6 uA error for 5 us. The model bench therefore
+reads the input side's currents through 0 V sources with the output pair as its load, and fits
+the output pair alone with currents from ideal sources. The fitted model is then within 0.17 pp
+of the transistors at 500 kHz at every corner. These were scratch decks at tt, not kept.
+
+Model wake-up record without whole periods
+------------------------------------------
+
+The wake-up measurement averages the last 20 us of a 50 us record, from 30 us on. The model's
+input drew no current, so the carrier's rising crossings fell on exactly 30 us and the rounding
+left the window with one crossing, and the model's wake-up time was refused at ss_cold. The
+transistor macro's 1 pF input shunt behind the coil's 1 kOhm delays the crossings by about 1 ns.
+The model now carries the same shunt (c_in).

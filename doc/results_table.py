@@ -113,17 +113,23 @@ def table(pairs, pending=frozenset()):
     return "\n".join(lines)
 
 
+def config_pairs(parser, items):
+    """(config, values.csv) of each CONFIG=VALUES.CSV argument."""
+    pairs = []
+    for pair in items:
+        config, equals, values = pair.partition("=")
+        if not equals or not config or not values:
+            parser.error(f"{pair!r} is not CONFIG=VALUES.CSV")
+        pairs.append((config, values))
+    return pairs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/results_table.py")
     parser.add_argument("--pending", default="signoff/pending", help="the list of open rows")
     parser.add_argument("pairs", nargs="+", metavar="CONFIG=VALUES.CSV")
     args = parser.parse_args(argv)
-    pairs = []
-    for pair in args.pairs:
-        config, equals, values = pair.partition("=")
-        if not equals or not config or not values:
-            parser.error(f"{pair!r} is not CONFIG=VALUES.CSV")
-        pairs.append((config, values))
+    pairs = config_pairs(parser, args.pairs)
     try:
         print(table(pairs, pending_rows(args.pending)))
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:

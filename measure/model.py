@@ -205,7 +205,7 @@ PRINTED = [
     ("gain_p", "", 1), ("gain_n", "", 1), ("dead_p", "_mv", 1e3), ("dead_n", "_mv", 1e3),
     ("offset_p", "_mv", 1e3), ("offset_n", "_mv", 1e3), ("tau_pole", "_ns", 1e9),
     ("tau_front", "_ns", 1e9), ("tau_output", "_ns", 1e9), ("idd_on", "_ua", 1e6),
-    ("idd_off", "_na", 1e9),
+    ("idd_off", "_na", 1e9), ("idd_signal", "_ua_per_mv", 1e3), ("r_string", "_kohm", 1e-3),
 ]
 
 
@@ -318,6 +318,11 @@ def gain_error(levels, low, high):
     return {side: (slope(levels, low, high, side) / fit.IDEAL - 1) * 100 for side in ("p", "n")}
 
 
+def difference(model, transistors):
+    """Largest magnitude, over both outputs, of the model's gain error less the transistors'."""
+    return max(abs(model[side] - transistors[side]) for side in ("p", "n"))
+
+
 def front_figures(low_levels, high_levels):
     into3, out4 = "i(v.xdut.vx3)", "i(v.xdut.vx4)"
 
@@ -400,15 +405,15 @@ def figures(folder, header, netlist, vdd, vsg):
         records[name] = long.simulate(deck)
 
     currents = ("i(v.xdut.vx3)", "i(v.xdut.vx4)")
-    low = carrier_levels(records["low"], LOW, currents)
+    low = carrier_levels(records["low"], LOW, currents + ("i(vdd)",))
     high = carrier_levels(records["high"], HIGH, currents)
     output = output_figures(records["static"])
     resistance = (output.r3_p + output.r4_p + output.r3_n + output.r4_n) / 4
     code = long.trim_code()
-    peak = WAKE_AMPLITUDE * resistance / 1e4
-    wake = (front_settle(records["wake"], resistance), output_settle(records["output_wake"]), peak, LOW)
-    supply = (idle_supply(records["low"], "i(vdd)", 10e-6, 20e-6),
-              idle_supply(records["wake"], "i(vdddut)", 10e-6, EDGE))
+    wake = (front_settle(records["wake"], resistance), output_settle(records["output_wake"]),
+            WAKE_AMPLITUDE, LOW)
+    supply = (-low[0.0][1]["i(vdd)"], idle_supply(records["wake"], "i(vdddut)", 10e-6, EDGE),
+              -slope(low, 0.05, 0.1, "i(vdd)"))
 
     parameters = fit.fit(front_figures(low, high), output, code, wake, supply)
     write_card(card, parameters)
@@ -425,8 +430,8 @@ def figures(folder, header, netlist, vdd, vsg):
     means = long.record(folder, card, vdd, code, 20, long.SHORT_AMPLITUDES, vsg=vsg)
 
     result = [
-        ("gain_diff_pp", max(abs(gains["model"][side] - gains["tran"][side]) for side in "pn")),
-        ("gain_diff_500k_pp", max(abs(gains["model_500k"][side] - gains["tran_500k"][side]) for side in "pn")),
+        ("gain_diff_pp", difference(gains["model"], gains["tran"])),
+        ("gain_diff_500k_pp", difference(gains["model_500k"], gains["tran_500k"])),
         *long.figures(means),
     ]
     for key, errors in gains.items():

@@ -19,6 +19,8 @@ RANGES = {
     "tau_output": (1e-9, 10e-6),
     "idd_on": (1e-9, 1e-3),
     "idd_off": (0.0, 1e-3),
+    "idd_signal": (0.0, 0.01),
+    "r_string": (1e3, 1e5),
 }
 
 
@@ -73,15 +75,34 @@ def pole(ratio, low, high):
     return math.sqrt((1 - ratio ** 2) / (ratio ** 2 * omega_high ** 2 - omega_low ** 2))
 
 
-def lag_settle(tau, peak, frequency, limit=1e-3):
-    """Last instant after an enable edge at a rising zero crossing at which a first-order lag
-    leaves peak |sin| short of itself by more than limit."""
+def lags_settle(taus, peak, frequency, limit=1e-3):
+    """Last instant after an enable edge at a rising zero crossing at which the product of
+    first-order lags leaves peak |sin| short of itself by more than limit."""
     period = 1 / frequency
-    end = tau * math.log(max(peak / limit, 1.0)) + period
+    end = sum(taus) * math.log(max(peak / limit, 1.0)) + period
     t = np.linspace(0, end, max(2000, int(end / period * 4000)))
-    short = np.exp(-t / tau) * peak * np.abs(np.sin(2 * math.pi * frequency * t))
+    awake = np.prod([1 - np.exp(-t / tau) for tau in taus], axis=0)
+    short = (1 - awake) * peak * np.abs(np.sin(2 * math.pi * frequency * t))
     over = np.flatnonzero(short > limit)
     return float(t[over[-1]]) if len(over) else 0.0
+
+
+def lag_settle(tau, peak, frequency, limit=1e-3):
+    return lags_settle([tau], peak, frequency, limit)
+
+
+def solve(settle, taus, peak, frequency, limit):
+    """Factor on taus at which their lags together settle at this instant."""
+    low, high = 1e-6, 1.0
+    while lags_settle([high * tau for tau in taus], peak, frequency, limit) < settle:
+        high *= 2
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if lags_settle([middle * tau for tau in taus], peak, frequency, limit) < settle:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 def settle_tau(settle, peak, frequency, limit=1e-3):
@@ -90,14 +111,13 @@ def settle_tau(settle, peak, frequency, limit=1e-3):
         raise FitError(f"a settling time of {settle * 1e6:.4f} us fits no lag")
     if peak <= limit:
         raise FitError(f"a peak of {peak * 1e3:.3f} mV never differs by {limit * 1e3:g} mV")
-    low, high = 1e-12, settle
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if lag_settle(middle, peak, frequency, limit) < settle:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    return solve(settle, [settle], peak, frequency, limit) * settle
+
+
+def wake_lags(settles, peak, frequency, limit=1e-3):
+    """Lag of each block that wakes, from the instant at which it settles alone. The blocks wake
+    together and their errors add, so the model multiplies the lags."""
+    return [settle_tau(settle, peak, frequency, limit) for settle in settles]
 
 
 @dataclass
@@ -138,10 +158,10 @@ def check_ranges(parameters):
 def fit(front, output, code, wake, supply):
     """The model's parameters from the blocks' figures.
 
-    wake is (front_settle, output_settle, peak, frequency): the instants after an enable edge at
-    a rising zero crossing of the carrier at which the front currents and the output pair settle
-    to within 1 mV at the output, for a carrier that gives outputs of that peak. supply is
-    (idd_on, idd_off).
+    wake is (front_settle, output_settle, amplitude, frequency): the instants after an enable
+    edge at a rising zero crossing of a carrier of that amplitude at which the front currents
+    and the output pair settle to within 1 mV at the output. supply is (idd_on, idd_off,
+    idd_slope), the last the rise of the supply current's cycle mean with the carrier's peak.
     """
     scale = trim_scale(code)
 
@@ -164,11 +184,14 @@ def fit(front, output, code, wake, supply):
             raise FitError(f"the blocks give out{side} a gain of {gain:g}")
         dead = dead_zone(front.small_amplitude * magnitude, signal / (gain * scale))
         parameters.update({f"gain_{side}": gain, f"offset_{side}": offset, f"dead_{side}": dead})
+    parameters["r_string"] = (output.r3_p + output.r4_p + output.r3_n + output.r4_n) / 4 / scale
 
-    # wake-up of each part, a first-order lag
-    front_settle, output_settle, peak, frequency = wake
-    parameters["tau_front"] = settle_tau(front_settle, peak, frequency)
-    parameters["tau_output"] = settle_tau(output_settle, peak, frequency)
+    # wake-up of each part, over the outputs' peak
+    front_settle, output_settle, amplitude, frequency = wake
+    peak = amplitude * magnitude * scale * (parameters["gain_p"] + parameters["gain_n"]) / 2
+    parameters["tau_front"], parameters["tau_output"] = wake_lags([front_settle, output_settle], peak, frequency)
 
-    parameters["idd_on"], parameters["idd_off"] = supply
+    idd_on, idd_off, idd_slope = supply
+    parameters.update({"idd_on": idd_on, "idd_off": idd_off,
+                       "idd_signal": idd_slope / (IDEAL * magnitude)})
     return check_ranges(parameters)

@@ -59,6 +59,8 @@ save {vectors}
 tran 20n {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
+* steps at the pwl edges can be under 1 ps, which 9 digits of a time near 0.07 s cannot tell apart
+set numdgt=15
 wrdata {record} {vectors}
 .endc
 .end
@@ -207,6 +209,8 @@ PARAMETERS = [
     ("tau_output", "wake-up lag of the output pair", "ns", 1e9),
     ("idd_on", "supply current, enabled, no carrier", "uA", 1e6),
     ("idd_off", "supply current, en low", "nA", 1e9),
+    ("idd_signal", "rise of the supply current with the rectified carrier", "uA/mV", 1e3),
+    ("r_string", "tap string at code 8 over 0.92 + 0.01 k, the outputs' resistance", "kOhm", 1e-3),
 ]
 
 

@@ -18,10 +18,11 @@ module rectifier(vdd, vss, sg, in, en, trim3, trim2, trim1, trim0, outp, outn);
     parameter real tau_output = 0.15e-6 from (0:10e-6);
     parameter real idd_on = 200e-6 from [0:1e-3);
     parameter real idd_off = 50e-9 from [0:1e-3);
+    parameter real idd_signal = 0.0 from [0:0.01);
+    parameter real r_string = 10e3 from [1e3:1e5];
 
-    // input shunt to sg, output resistance of the tap strings, and the widths of the smooth corners
+    // input shunt to sg, and the widths of the smooth corners
     parameter real c_in = 1e-12 from [0:inf);
-    parameter real r_out = 10e3 from (0:inf);
     parameter real v_round = 10e-6 from (0:1e-3);
     parameter real v_logic = 20e-3 from (0:0.5);
 
@@ -64,13 +65,13 @@ module rectifier(vdd, vss, sg, in, en, trim3, trim2, trim1, trim0, outp, outn);
         I(awake_output) <+ V(awake_output) - on;
         I(awake_output) <+ ddt(tau_output * V(awake_output));
 
-        // rectified outputs, at sg while off
+        // rectified outputs behind their tap strings, at sg while off
         rect_p = rectify(V(filtered), dead_p, v_round);
         rect_n = rectify(V(filtered), dead_n, v_round);
-        I(outp, sg) <+ (V(outp, sg) - V(awake_output) * (offset_p + V(awake_front) * gain_p * scale * rect_p)) / r_out;
-        I(outn, sg) <+ (V(outn, sg) + V(awake_output) * (offset_n + V(awake_front) * gain_n * scale * rect_n)) / r_out;
+        I(outp, sg) <+ (V(outp, sg) - V(awake_output) * (offset_p + V(awake_front) * gain_p * scale * rect_p)) / (r_string * scale);
+        I(outn, sg) <+ (V(outn, sg) + V(awake_output) * (offset_n + V(awake_front) * gain_n * scale * rect_n)) / (r_string * scale);
 
-        // supply
-        I(vdd, vss) <+ idd_off + V(awake_front) * (idd_on - idd_off);
+        // supply, rising with the carrier
+        I(vdd, vss) <+ idd_off + V(awake_front) * (idd_on - idd_off + idd_signal * 0.5 * (rect_p + rect_n));
     end
 endmodule

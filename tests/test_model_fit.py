@@ -88,7 +88,7 @@ def fitted(folder, blocks, code=8):
                                 bench.carrier_levels(high, bench.HIGH, CURRENTS))
     output = bench.output_figures(static)
     wake = (1.0e-6, 0.7e-6, 0.1, 100e3)
-    return fit.fit(front, output, code, wake, (170e-6, 40e-9))
+    return fit.fit(front, output, code, wake, (170e-6, 40e-9, 2e-4))
 
 
 def expected_gain(blocks, side, code=8):
@@ -106,6 +106,10 @@ def test_known_blocks_recovered(tmp_path):
         BLOCKS["zero_n"] + BLOCKS["r3_n"] * BLOCKS["idle3"] + BLOCKS["r4_n"] * BLOCKS["idle4"], abs=2e-6)
     assert parameters["tau_pole"] == pytest.approx(BLOCKS["tau"], rel=0.02)
     assert parameters["idd_on"] == 170e-6 and parameters["idd_off"] == 40e-9
+    magnitude = fit.lag_magnitude(100e3, parameters["tau_pole"])
+    assert parameters["idd_signal"] == pytest.approx(2e-4 / (fit.IDEAL * magnitude))
+    resistances = [BLOCKS[name] for name in ("r3_p", "r4_p", "r3_n", "r4_n")]
+    assert parameters["r_string"] == pytest.approx(np.mean(resistances) / fit.trim_scale(8), rel=1e-6)
 
 
 def test_outputs_and_halves_not_swapped(tmp_path):
@@ -139,7 +143,7 @@ def test_gain_rising_with_frequency_fits_no_pole(tmp_path):
                                 bench.carrier_levels(high, bench.HIGH, CURRENTS))
     output = bench.output_figures(static_record(tmp_path / "static.txt", BLOCKS))
     with pytest.raises(fit.FitError, match="fits no single pole"):
-        fit.fit(front, output, 8, (1e-6, 0.7e-6, 0.1, 100e3), (170e-6, 40e-9))
+        fit.fit(front, output, 8, (1e-6, 0.7e-6, 0.1, 100e3), (170e-6, 40e-9, 2e-4))
 
 
 def test_gain_out_of_range_is_an_error(tmp_path):
@@ -200,6 +204,15 @@ def test_wake_lag_round_trip_and_order():
         fit.settle_tau(0.0, 0.1, 100e3)
 
 
+def test_wake_lags_of_blocks_in_either_order():
+    for settles in ([1.0e-6, 0.6e-6], [0.6e-6, 1.0e-6]):
+        lags = fit.wake_lags(settles, 0.1, 100e3)
+        for lag, settle in zip(lags, settles):
+            assert fit.lag_settle(lag, 0.1, 100e3) == pytest.approx(settle, abs=0.01e-6)
+        together = fit.lags_settle(lags, 0.1, 100e3)
+        assert max(settles) < together < sum(settles)
+
+
 def test_front_settle_of_known_lag(tmp_path):
     t = np.arange(0, 50e-6, STEP)
     wave = np.maximum(0.1 * np.sin(2 * math.pi * 100e3 * t), 0) / 1e4
@@ -220,3 +233,11 @@ def test_out_of_range_parameter_is_an_error():
         fit.check_ranges(dict(parameters, dead_n=-1e-4))
     with pytest.raises(fit.FitError):
         fit.trim_scale(16)
+
+
+def test_difference_is_a_magnitude_of_the_worse_output():
+    transistors = {"p": -0.2, "n": 0.1}
+    assert bench.difference({"p": 0.6, "n": 0.1}, transistors) == pytest.approx(0.8)
+    assert bench.difference({"p": -1.0, "n": 0.1}, transistors) == pytest.approx(0.8)
+    assert bench.difference({"p": -0.2, "n": -0.5}, transistors) == pytest.approx(0.6)
+    assert bench.difference({"p": -0.2, "n": 0.7}, transistors) == pytest.approx(0.6)

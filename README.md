@@ -47,6 +47,17 @@ three times as fast and gives the same operating point to seven digits at tt (De
 | steering | ip/steering.spice | D1 to D4, the vst driver at vref and the vstp driver at vrefp |
 | output_pair | ip/output_pair.spice, layout/output_pair.py | CCII3 (sinking) and CCII4 (sourcing), R5 and R6 with tap trees |
 
+model/rectifier.va is a Verilog-A model of the macro with the same pins, compiled by OpenVAF. Its
+pole sits on vin ahead of the absolute value, its gain follows the trim code as
+R (0.92 + 0.01 k), each output has its own gain, dead zone and offset, and en has an off state and
+a fitted wake-up. The model bench fits it at each corner from transistor runs of the blocks,
+compares it with the transistors at 100 kHz, 500 kHz and over an enable edge, and runs it over 20
+duty cycles, and `make long` runs it over 1000. doc/datasheet.rst is the reference manual of the
+macro and its model.
+
+The macro has no clocked logic. The trim is four static pins, so no synthesis flow or logic
+testbench applies.
+
 The steering diodes return to two levels. The nfet diodes' anodes (D2 at vst, D3 at x4) sit at
 vref, and the pfet diodes' cathodes (D1 at x3, D4 at vstp) at vrefp, about 0.19 V lower at tt.
 The top of the z swing then leaves the input conveyors' pfet Z copies above their knee at ss_cold,
@@ -159,7 +170,9 @@ in signoff/pending. Open items, with their figures and reasons, are in signoff/p
 
 ## Use
 
-`make` runs the typical-corner demonstration on the schematic, a 100 kHz carrier stepped from 10
+`make model` compiles the Verilog-A model into build/model/rectifier.osdi, and `make long` fits it
+at each corner through the model bench and runs it over 1000 duty cycles, into
+model/long_records.csv and doc/model_fit.rst. `make` runs the typical-corner demonstration on the schematic, a 100 kHz carrier stepped from 10
 to 150 mVpeak, and draws doc/demo.png. `make layout` draws the output pair into
 build/layout/output_pair.gds, `make extracted` writes its merged extraction into
 build/merged/output_pair.spice, and `make doc/output_pair.png` draws its picture. `make trim`
@@ -169,7 +182,7 @@ each configuration in signoff/ with its wall time, and then prints the pending l
 
 ![Demonstration at tt](doc/demo.png)
 
-The project needs ngspice, Magic, netgen and KLayout with its Python module, the SKY130 PDK under
+The project needs ngspice, OpenVAF, Magic, netgen and KLayout with its Python module, the SKY130 PDK under
 $PDK_ROOT, Python 3 with the packages in requirements.txt, and signoff, the sign-off tool that
 holds every figure to the specification. signoff's last line is its verdict, and only SIGNOFF
 PASS is signed off. Every row that is not met yet, and every part that is not built yet, stands
