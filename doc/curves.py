@@ -140,7 +140,7 @@ def gain_errors(windows, start=GAIN_FROM_MV):
     """Gain error in % of outp from each level of start and above to the next lower level."""
     steps = levels(windows)
     errors = [(high[0], ((high[1] - low[1]) / (high[0] - low[0]) / IDEAL - 1) * 100)
-              for low, high in zip(steps[:-1], steps[1:]) if high[0] >= start]
+              for low, high in zip(steps[:-1], steps[1:]) if high[0] >= start - LEVEL_GAP_MV]
     if not errors:
         raise CurveError(f"no carrier level of {start:g} mVpeak or more has a lower level below it")
     return errors
