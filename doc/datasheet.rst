@@ -112,7 +112,7 @@ transistors with low resistors, which is listed under `Open items`_.
 .. begin characteristics
 
 Written by doc/datasheet_table.py from the spec/values.csv of each configuration in the CI run of
-commit e85fbeb. Configuration names the file signoff/NAME.toml, and Bench the bench that printed the
+commit bfbcc06. Configuration names the file signoff/NAME.toml, and Bench the bench that printed the
 figure.
 
 Rows
@@ -155,6 +155,10 @@ headroom_trim_path               Resistance of the selected trim path from 0.73 
 stability_input_port             Phase margin of the loop that the coil source (100 uH, 3.14 Ohm and 1 kOhm) closes through the input, idle and 15 uA either way
 stability_output_drawn           Phase margin of the drawn output conveyors and turning conveyors, each loop opened at the gate of its inverting input in the extracted netlist, idle and 15 uA either way
 trim_steps                       Every trim code on both outputs at +/-100 mV static input, against R (0.92 + 0.01 k) scaled at code 8
+model_500k                       Verilog-A model against the transistors, gain error at 500 kHz, 75 to 150 mVpeak
+model_wakeup                     Verilog-A model against the transistors, wake-up after an enable edge at a rising zero crossing of a 100 mVpeak carrier
+long_gain                        Verilog-A model over 20 duty cycles of 10 to 150 mVpeak: gain error between any two windows of 50 mVpeak and more
+long_mean_10mv                   Verilog-A model over 20 duty cycles: cycle mean of the 10 mVpeak windows, worst of both outputs (ideal 20/pi mV)
 output_pair_gain                 Gain error of the output pair alone at 100 kHz, 50 to 100 mVpeak across a copy of R1, split into its halves by ideal sources
 output_pair_halves               Half-cycle means of outp agree, output pair alone, 100 mVpeak across a copy of R1
 ===============================  =========================================================================================================================================================================
@@ -177,7 +181,7 @@ fullwave_tt                      at most 2 %            0.1613                  
 fullwave                         at most 2 %            0.1613                             extracted output_pair  gain100      rectifier
 stability_input                  at least 45 deg        49.35                              extracted output_pair  stability    rectifier
 stability_output                 at least 45 deg        72.6                               extracted output_pair  stability    rectifier
-model_agreement                  at most 1 pp           pending                            model                  model        rectifier
+model_agreement                  at most 1 pp           0.0007                             model                  model        rectifier
 gain_1m                          +/-5 %, stretch        -23.83                             extracted output_pair  gain1m       rectifier
 wakeup_fast                      at most 1 us, stretch  1.181                              extracted output_pair  wakeup       rectifier
 gain_100k_outn                   +/-2 %                 0.0108                             extracted output_pair  gain100      rectifier
@@ -198,6 +202,10 @@ headroom_trim_path               at most 10 kOhm        2.161                   
 stability_input_port             at least 45 deg        58.32                              extracted output_pair  stability    rectifier
 stability_output_drawn           at least 45 deg        72.12                              extracted output_pair  drawn        rectifier
 trim_steps                       at most 0.25 %         0.0959                             extracted output_pair  trimsteps    rectifier
+model_500k                       at most 1.5 pp         0.1652                             model                  model        rectifier
+model_wakeup                     at most 0.3 us         0.1567                             model                  model        rectifier
+long_gain                        +/-2 %                 0.0149                             model                  model        rectifier
+long_mean_10mv                   5.866 to 6.866 mV      6.11                               model                  model        rectifier
 output_pair_gain                 +/-2 %                 -0.125                             extracted              output_pair  output_pair
 output_pair_halves               at most 2 %            0.0815                             extracted              output_pair  output_pair
 ===============================  =====================  =================================  =====================  ===========  =============
@@ -216,7 +224,7 @@ startup                 0.95 to 1.05           1                extracted output
 fullwave                at most 2 %            0.6655           extracted output_pair  gain100      rectifier
 stability_input         at least 45 deg        50.65            extracted output_pair  stability    rectifier
 stability_output        at least 45 deg        77.19            extracted output_pair  stability    rectifier
-model_agreement         at most 1 pp           pending          model                  model        rectifier
+model_agreement         at most 1 pp           0.0135           model                  model        rectifier
 gain_1m                 +/-5 %, stretch        -24.15           extracted output_pair  gain1m       rectifier
 wakeup_fast             at most 1 us, stretch  1.728            extracted output_pair  wakeup       rectifier
 gain_100k_outn          +/-2 %                 -0.07            extracted output_pair  gain100      rectifier
@@ -236,6 +244,10 @@ headroom_trim_path      at most 10 kOhm        7.422            extracted output
 stability_input_port    at least 45 deg        63.24            extracted output_pair  stability    rectifier
 stability_output_drawn  at least 45 deg        77.08            extracted output_pair  drawn        rectifier
 trim_steps              at most 0.25 %         0.1664           extracted output_pair  trimsteps    rectifier
+model_500k              at most 1.5 pp         0.1258           model                  model        rectifier
+model_wakeup            at most 0.3 us         0.175            model                  model        rectifier
+long_gain               +/-2 %                 -0.1618          model                  model        rectifier
+long_mean_10mv          5.866 to 6.866 mV      5.982            model                  model        rectifier
 output_pair_gain        +/-2 %                 -0.0964          extracted              output_pair  output_pair
 output_pair_halves      at most 2 %            0.1172           extracted              output_pair  output_pair
 ======================  =====================  ===============  =====================  ===========  =============
@@ -255,7 +267,7 @@ powerdown_current       at most 500 nA         44.42    extracted output_pair  p
 fullwave                at most 2 %            0.5173   extracted output_pair  gain100      rectifier
 stability_input         at least 45 deg        49.2     extracted output_pair  stability    rectifier
 stability_output        at least 45 deg        59.88    extracted output_pair  stability    rectifier
-model_agreement         at most 1 pp           pending  model                  model        rectifier
+model_agreement         at most 1 pp           0.0047   model                  model        rectifier
 gain_1m                 +/-5 %, stretch        -23.62   extracted output_pair  gain1m       rectifier
 wakeup_fast             at most 1 us, stretch  0.9422   extracted output_pair  wakeup       rectifier
 gain_100k_outn          +/-2 %                 -0.142   extracted output_pair  gain100      rectifier
@@ -274,6 +286,10 @@ headroom_trim_path      at most 10 kOhm        0.7793   extracted output_pair  h
 stability_input_port    at least 45 deg        52.33    extracted output_pair  stability    rectifier
 stability_output_drawn  at least 45 deg        61.61    extracted output_pair  drawn        rectifier
 trim_steps              at most 0.25 %         0.0681   extracted output_pair  trimsteps    rectifier
+model_500k              at most 1.5 pp         0.1533   model                  model        rectifier
+model_wakeup            at most 0.3 us         0.0961   model                  model        rectifier
+long_gain               +/-2 %                 -0.1382  model                  model        rectifier
+long_mean_10mv          5.866 to 6.866 mV      6.145    model                  model        rectifier
 output_pair_gain        +/-2 %                 -0.1365  extracted              output_pair  output_pair
 output_pair_halves      at most 2 %            0.0513   extracted              output_pair  output_pair
 ======================  =====================  =======  =====================  ===========  =============
@@ -356,7 +372,7 @@ after a 100 us supply ramp over that of an instance started at its operating poi
 
 .. begin rows wakeup wakeup_fast startup supply_current powerdown_current
 
-From the CI run of commit e85fbeb, written by doc/datasheet_table.py.
+From the CI run of commit bfbcc06, written by doc/datasheet_table.py.
 
 =================  =====================  =====  =======  ======  =====================
 Row                Limit                  tt     ss_cold  ff_hot  View
@@ -415,18 +431,18 @@ runs in ngspice like any compact model::
 where fitted.spice holds the card `.model fitted rectifier ...` that the model bench wrote at the
 corner of interest. The model follows these equations, with vin = v(in) - v(sg):
 
-=====================================================================  ==============================
-Equation                                                               Describes
-=====================================================================  ==============================
-vf + tau_pole d(vf)/dt = vin                                           the conveyors' pole, ahead of the absolute value
-k = 8 b3 + 4 b2 + 2 b1 + b0                                            the trim code, each bit a logistic of its pin about (vdd + vss) / 2
-r(x, d) = max(abs(x) - d, 0)                                           the dead zone, with its corners rounded over v_round
-a_f + tau_front d(a_f)/dt = b_en, a_o + tau_output d(a_o)/dt = b_en   the wake-up of the input side and of the output pair
-outp - sg = a_o (offset_p + a_f gain_p (0.92 + 0.01 k) r(vf, dead_p))  outp, behind r_string (0.92 + 0.01 k)
-sg - outn = a_o (offset_n + a_f gain_n (0.92 + 0.01 k) r(vf, dead_n))  outn, behind r_string (0.92 + 0.01 k)
-i(vdd) = idd_off + a_f (idd_on - idd_off + idd_signal r)               the supply current, r the mean of both outputs' r
-i(in) = c_in d(vin)/dt                                                 the input shunt to sg
-=====================================================================  ==============================
+=======================================================================  ===================================================================
+Equation                                                                 Describes
+=======================================================================  ===================================================================
+vf + tau_pole d(vf)/dt = vin                                             the conveyors' pole, ahead of the absolute value
+k = 8 b3 + 4 b2 + 2 b1 + b0                                              the trim code, each bit a logistic of its pin about (vdd + vss) / 2
+r(x, d) = max(abs(x) - d, 0)                                             the dead zone, with its corners rounded over v_round
+a_f + tau_front d(a_f)/dt = b_en, a_o + tau_output d(a_o)/dt = b_en   t  he wake-up of the input side and of the output pair
+outp - sg = a_o (offset_p + a_f gain_p (0.92 + 0.01 k) r(vf, dead_p))    outp, behind r_string (0.92 + 0.01 k)
+sg - outn = a_o (offset_n + a_f gain_n (0.92 + 0.01 k) r(vf, dead_n))    outn, behind r_string (0.92 + 0.01 k)
+i(vdd) = idd_off + a_f (idd_on - idd_off + idd_signal r)                 the supply current, r the mean of both outputs' r
+i(in) = c_in d(vin)/dt                                                   the input shunt to sg
+=======================================================================  ===================================================================
 
 With en low both outputs rest at sg and the supply draws idd_off.
 
@@ -455,6 +471,18 @@ the model and the transistors alike. The long-record rows judge the model agains
 20 duty cycles of 50 us with the carrier stepped through 10, 50, 100 and 150 mVpeak.
 
 .. begin rows model_agreement model_500k model_wakeup long_gain long_mean_10mv
+
+From the CI run of commit bfbcc06, written by doc/datasheet_table.py.
+
+===============  =================  ======  =======  =======  =====
+Row              Limit              tt      ss_cold  ff_hot   View
+===============  =================  ======  =======  =======  =====
+model_agreement  at most 1 pp       0.0007  0.0135   0.0047   model
+model_500k       at most 1.5 pp     0.1652  0.1258   0.1533   model
+model_wakeup     at most 0.3 us     0.1567  0.175    0.0961   model
+long_gain        +/-2 %             0.0149  -0.1618  -0.1382  model
+long_mean_10mv   5.866 to 6.866 mV  6.11    5.982    6.145    model
+===============  =================  ======  =======  =======  =====
 
 .. end rows
 

@@ -109,7 +109,8 @@ def table(pairs, pending=frozenset()):
                 if name not in pending:
                     raise ValueError(f"row {name} has no figure in {values} and is not pending")
                 cells = {CORNERS[0]: "pending"}
-            lines.append(f"| {name} | {limit(spec)} | {seen} | " + " | ".join(cells.get(corner, "") for corner in CORNERS) + " |")
+            shown = "model" if spec["figure"].startswith("model.") else seen
+            lines.append(f"| {name} | {limit(spec)} | {shown} | " + " | ".join(cells.get(corner, "") for corner in CORNERS) + " |")
     return "\n".join(lines)
 
 

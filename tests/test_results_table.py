@@ -113,3 +113,11 @@ def test_view_of_a_configuration(tmp_path):
     plain.write_text('[library]\ncells = ["pair"]\n')
     assert results_table.view(whole) == "extracted"
     assert results_table.view(plain) == "schematic"
+
+
+def test_rows_of_the_model_bench_read_model(tmp_path):
+    config, csv, pending = files(tmp_path, VALUES + "model,tt,0.01,pp,layout\n")
+    config.write_text(config.read_text().replace('figure = "m.d"', 'figure = "model.gain_diff_pp"'))
+    lines = results_table.table([(config, csv)], set()).splitlines()
+    assert lines[5] == "| model | at most 1 pp | model | 0.01 |  |  |"
+    assert lines[2].split(" | ")[2] == "extracted pair"

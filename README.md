@@ -91,16 +91,19 @@ ip/trim_code.spice, which every bench includes. The current code is 8.
 
 ## Results
 
-The figures below come from the CI run of commit fbfb0f5, titled "Every row simulates Magic's
-extraction of the output pair with its parallel fingers merged" (`.ci/run` on a clean clone with
-an empty HOME and the shared limits beside it, 2026-12-25), and were taken from spec/values.csv of
-each configuration by doc/results_table.py, which wrote the table. "extracted output_pair" means
-the output pair extracted from its layout (wire capacitance only, fingers merged) with the other
-three blocks as schematics; signoff words those rows "on the schematic" in its log, because three
-blocks have no layout. The two output_pair rows are the drawn block alone, from
-signoff/output_pair.toml. Every row runs at trim code 8. Mismatch rows use 30 fixed-seed samples
-at tt; "min to max" is the worst sample either way. The project's own rows follow the
-specification's rows, and figures are in each row's unit.
+The figures below come from the CI run of commit bfbcc06, titled "Datasheet with its table and
+curve generators, the model's long records over 1000 duty cycles at each corner" (`.ci/run` on a
+clean clone with an empty HOME and the shared limits beside it, 2026-12-25), and were taken from
+spec/values.csv of each configuration by doc/results_table.py, which wrote the table. "extracted
+output_pair" means the output pair extracted from its layout (wire capacitance only, fingers
+merged) with the other three blocks as schematics; signoff words those rows "on the schematic" in
+its log, because three blocks have no layout. "model" rows are printed by the model bench: the
+agreement rows compare the Verilog-A model with the macro in the same decks, and long_gain and
+long_mean_10mv judge the model's 20-window record against 2/pi. The two output_pair rows are the
+drawn block alone, from signoff/output_pair.toml. Every row runs at trim code 8. Mismatch rows use
+30 fixed-seed samples at tt; "min to max" is the worst sample either way. The project's own rows
+follow the specification's rows, and figures are in each row's unit. doc/datasheet.rst gives the
+same figures as one table a corner.
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -117,7 +120,7 @@ specification's rows, and figures are in each row's unit.
 | fullwave | at most 2 % | extracted output_pair | 0.1613 | 0.6655 | 0.5173 |
 | stability_input | at least 45 deg | extracted output_pair | 49.35 | 50.65 | 49.2 |
 | stability_output | at least 45 deg | extracted output_pair | 72.6 | 77.19 | 59.88 |
-| model_agreement | at most 1 pp | extracted output_pair | pending |  |  |
+| model_agreement | at most 1 pp | model | 0.0007 | 0.0135 | 0.0047 |
 | gain_1m | +/-5 %, stretch | extracted output_pair | -23.83 | -24.15 | -23.62 |
 | wakeup_fast | at most 1 us, stretch | extracted output_pair | 1.181 | 1.728 | 0.9422 |
 | gain_100k_outn | +/-2 % | extracted output_pair | 0.0108 | -0.07 | -0.142 |
@@ -138,14 +141,25 @@ specification's rows, and figures are in each row's unit.
 | stability_input_port | at least 45 deg | extracted output_pair | 58.32 | 63.24 | 52.33 |
 | stability_output_drawn | at least 45 deg | extracted output_pair | 72.12 | 77.08 | 61.61 |
 | trim_steps | at most 0.25 % | extracted output_pair | 0.0959 | 0.1664 | 0.0681 |
+| model_500k | at most 1.5 pp | model | 0.1652 | 0.1258 | 0.1533 |
+| model_wakeup | at most 0.3 us | model | 0.1567 | 0.175 | 0.0961 |
+| long_gain | +/-2 % | model | 0.0149 | -0.1618 | -0.1382 |
+| long_mean_10mv | 5.866 to 6.866 mV | model | 6.11 | 5.982 | 6.145 |
 | output_pair_gain | +/-2 % | extracted | -0.125 | -0.0964 | -0.1365 |
 | output_pair_halves | at most 2 % | extracted | 0.0815 | 0.1172 | 0.0513 |
 
-That run took 7 min 6 s in all on 8 cores. It ended in SIGNOFF PASS for signoff/output_pair.toml
-(DRC, LVS, the extraction, its rows and its planted layout fault, caught by LVS; wall time 31 s),
-and in SIGNOFF OPEN for signoff/rectifier.toml (wall time 378 s), where only model_agreement is
-open, as the Verilog-A model is not built yet, and the planted circuit fault is caught by
-fullwave_tt (13.5 % at tt).
+That run took 9 min 46 s in all on 8 cores. It ended in SIGNOFF PASS for
+signoff/output_pair.toml (DRC, LVS, the extraction, its rows and its planted layout fault, caught
+by LVS; wall time 32 s) and in SIGNOFF PASS for signoff/rectifier.toml (wall time 514 s), with
+both planted circuit faults caught: narrow_input_z_copy by fullwave_tt (13.5 % at tt), and
+short_r2_string, one unit of R2 left out, by long_gain (16.4 to 16.6 % at the three corners),
+although the fitted model follows the slip and its agreement rows cannot see it.
+
+`make long` on commit 1f6d1a4 fitted the model at each corner and ran it over 1000 duty cycles of
+50 us with the carrier switched by en and stepped from 10 to 150 mVpeak (model/long_records.csv,
+every window, made by the model). The worst gain error between windows of 50 mVpeak and more was
+-0.18, -0.22 and -0.33 % at tt, ss_cold and ff_hot, and every 10 mVpeak window's mean lay at
+6.11, 5.98 and 6.14 mV, against the specification's 2 % and 6.37 mV within 0.5 mV.
 
 The figures to note against the plan's budgets: gain_500k is -3.0 to -3.3 % against a budget of
 3 %, and the stretch row gain_1m about -24 %. In signoff runs on the schematic before and after
