@@ -377,8 +377,9 @@ Finding 13 of the review of the layout and model plans concerns the model.
      - The planted fault short_r2_string leaves one unit of R2 out of its string in the input
        pair, and is aimed at long_gain, which judges the model's long record against 2/pi with
        the specification's 2 % of slope. long_mean_10mv holds its 10 mVpeak windows to the
-       specification's 0.5 mV. In a run at tt on a patched copy the model followed the slip
-       (gain_diff_pp 0.016 pp) and long_gain read 16.6 %.
+       specification's 0.5 mV. In a scratch run at tt on a patched copy the model followed the
+       slip (gain_diff_pp 0.016 pp), and in the CI run of bfbcc06 long_gain read 16.4 to 16.6 %
+       at the three corners with the fault applied.
      - the fault short_r2_string, long_gain, long_mean_10mv
 
 Review of the model
