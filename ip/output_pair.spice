@@ -100,22 +100,39 @@ xbase1 t0 b1 vss sky130_fd_pr__res_high_po_5p73 l=39.46
 xbase2 b1 b2 vss sky130_fd_pr__res_high_po_5p73 l=39.46
 xbase3 b2 b3 vss sky130_fd_pr__res_high_po_5p73 l=39.46
 xbase4 b3 bottom vss sky130_fd_pr__res_high_po_5p73 l=39.46
-* steps of 0.01 r, mostly head resistance. l=0.51 is the shortest body that magic passes
-xstep1 t1 t0 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep2 t2 t1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep3 t3 t2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep4 t4 t3 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep5 t5 t4 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep6 t6 t5 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep7 t7 t6 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep8 t8 t7 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep9 t9 t8 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep10 t10 t9 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep11 t11 t10 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep12 t12 t11 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep13 t13 t12 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep14 t14 t13 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xstep15 top t14 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+* steps of 0.01 r, two parallel units of l=2.26 each
+* a single step unit would be short and mostly head resistance, which drifts from the body of the
+* base units over the resistor corners
+xstep1a t1 t0 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep1b t1 t0 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep2a t2 t1 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep2b t2 t1 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep3a t3 t2 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep3b t3 t2 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep4a t4 t3 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep4b t4 t3 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep5a t5 t4 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep5b t5 t4 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep6a t6 t5 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep6b t6 t5 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep7a t7 t6 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep7b t7 t6 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep8a t8 t7 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep8b t8 t7 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep9a t9 t8 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep9b t9 t8 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep10a t10 t9 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep10b t10 t9 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep11a t11 t10 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep11b t11 t10 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep12a t12 t11 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep12b t12 t11 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep13a t13 t12 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep13b t13 t12 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep14a t14 t13 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep14b t14 t13 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep15a top t14 vss sky130_fd_pr__res_high_po_5p73 l=2.26
+xstep15b top t14 vss sky130_fd_pr__res_high_po_5p73 l=2.26
 .ends tap_string
 
 .subckt tap_select vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 y

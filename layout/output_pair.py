@@ -37,10 +37,10 @@ GAP = 0.5
 STEP_GAP = 1.0
 CLEARANCE = 1.0
 BASE = "DABBAABBAD"
+# two step rows of one pattern, each unit in parallel with the one above it
 STEPS = "D" + "ABBA" * 7 + "AB" + "D"
 BASE_UNIT = 39.46
-# Magic's P+ poly.1a wants 0.35 um of body beside the 0.08 um that each head takes from poly_res
-STEP_UNIT = 0.51
+STEP_UNIT = 2.26
 NULL_PITCH = 0.85
 
 # tap trees, a slot for every two string taps
@@ -354,36 +354,47 @@ def lane(head, side, string):
 def strings(cell, origin):
     x0, y0 = origin
     pitch = WIDTH + GAP
-    step_y = y0 + BASE_UNIT + 2 * HEAD + STEP_GAP
-    nodes = {"base": ["t0", "b1", "b2", "b3", "bottom"], "step": ["t0"] + [f"t{k}" for k in range(1, 15)] + ["top"]}
+    lower = y0 + BASE_UNIT + 2 * HEAD + STEP_GAP
+    upper = lower + STEP_UNIT + 2 * HEAD + STEP_GAP
+    steps = ["t0"] + [f"t{k}" for k in range(1, 15)] + ["top"]
+    rows = [("base", BASE, BASE_UNIT, y0, 1, ["t0", "b1", "b2", "b3", "bottom"]),
+            ("lower", STEPS, STEP_UNIT, lower, -1, steps), ("upper", STEPS, STEP_UNIT, upper, 1, steps)]
     names = ("r5", "r6")
-    poly, tracks, dummies, first = db.Region(), {name: {} for name in names}, [], {}
+    poly, tracks, dummies, placed = db.Region(), {name: {} for name in names}, [], {}
 
-    for row, pattern, l, y, near in (("base", BASE, BASE_UNIT, y0, 1), ("step", STEPS, STEP_UNIT, step_y, -1)):
+    for row, pattern, l, y, near, nodes in rows:
         units = {"A": [], "B": []}
         for slot, kind in enumerate(pattern):
             x = x0 + slot * pitch
             heads = res_unit(cell, WIDTH, l, x, y)
             poly.insert(db.DBox(x, y - HEAD, x + WIDTH, y + l + HEAD).to_itype(DBU))
             (dummies if kind == "D" else units[kind]).append(heads)
-        first[row] = units
+        placed[row] = units
 
         # units in series, turning at each end: node j lies on the near side for even j
+        # the upper row meets the lower one head to head at the odd nodes, which need no second track
         for string, kind in enumerate("AB"):
             chain = units[kind]
-            for j, node in enumerate(nodes[row]):
+            for j, node in enumerate(nodes):
                 side = near if j % 2 == 0 else -near
+                if row == "upper" and side < 0:
+                    continue
                 heads = [chain[k][side > 0] for k in (j - 1, j) if 0 <= k < len(chain)]
                 track = lane(heads[0], side, string)
                 for head in heads:
                     fill(cell, "via", db.DBox(head.left, track.bottom, head.right, track.top), 0.15, 0.17, 0.085)
                 track = box(cell, "met2", min(h.left for h in heads), track.bottom, max(h.right for h in heads), track.top)
-                tracks[names[string]].setdefault(node, track)
+                tracks[names[string]].setdefault(node, []).append(track)
 
-    # t0 joins the rows, so the first units of each string share a slot
+    # t0 joins the base row to the steps, so the first units of each string share a slot
     for kind in "AB":
-        low, high = first["base"][kind][0][1], first["step"][kind][0][0]
+        low, high = placed["base"][kind][0][1], placed["lower"][kind][0][0]
         box(cell, "met1", low.left, low.top, low.right, high.bottom)
+
+    # step rows head to head
+    for kind in "AB":
+        for low, high in zip(placed["lower"][kind], placed["upper"][kind]):
+            box(cell, "met1", low[1].left, low[1].top, low[1].right, high[0].bottom)
 
     # dummies, both heads out to the ring
     tap_ring(cell, poly)
@@ -864,11 +875,14 @@ def output_pair(cell):
     inverted = inverters(cell, (x5 - REACH, y5), [("en", "enb")] + selects, rows5[0].top)
 
     # tap strips up to the tree inputs
+    # the strip of an even tap is the only joint between the outer heads of the two step rows
     for string, ports, prefix in (("r5", tree5, "p"), ("r6", tree6, "n")):
         for k in range(15):
-            drop(cell, ports[f"{prefix}{k}"], taps[string][f"t{k}"].center().y)
-    top5 = drop(cell, tree5["top5"], taps["r5"]["top"].center().y)
-    top6 = drop(cell, tree6["top6"], taps["r6"]["top"].center().y)
+            riser = ports[f"{prefix}{k}"]
+            for track in taps[string][f"t{k}"]:
+                riser = drop(cell, riser, track.center().y)
+    top5 = drop(cell, tree5["top5"], taps["r5"]["top"][0].center().y)
+    top6 = drop(cell, tree6["top6"], taps["r6"]["top"][0].center().y)
 
     # trim lines to both trees
     for bit in selects:
@@ -881,11 +895,11 @@ def output_pair(cell):
                for net, riser in (("outp", tree5["outp"]), ("outn", tree6["outn"]))}
 
     # sg from the string bottoms along the base row, then down the left channel
-    level = taps["r5"]["t0"].bottom - 1.0
+    level = taps["r5"]["t0"][0].bottom - 1.0
     for string in ("r5", "r6"):
-        strip = taps[string]["bottom"]
+        strip = taps[string]["bottom"][0]
         drop(cell, db.DBox(strip.center().x - 0.2, level - 0.2, strip.center().x + 0.2, level + 0.2), strip.center().y)
-    box(cell, "met3", channel - 0.2, level - 0.2, taps["r5"]["bottom"].center().x + 0.2, level + 0.2)
+    box(cell, "met3", channel - 0.2, level - 0.2, taps["r5"]["bottom"][0].center().x + 0.2, level + 0.2)
     risers = {"sg": db.DBox(channel - 0.2, level, channel + 0.2, level)}
 
     # sink ports on the left edge out to the channel
