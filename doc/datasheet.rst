@@ -42,8 +42,9 @@ The nfet diodes D2 and D3 return to vref, and the pfet diodes D1 and D4 to vrefp
 lower at tt. The gap keeps the input conveyors' pfet Z copies above their knee at ss_cold, while an
 off nfet diode and an off pfet diode in series across it pass under 1 nA at ff_hot.
 
-The output pair is drawn in common centroid (218 um by 206 um). Its conveyors' output devices and
-Z copies share one row with dummies, and R5 and R6 are interleaved unit by unit. The other three
+The output pair is drawn in common centroid (218 um by 215 um). Its conveyors' output devices and
+Z copies share one row with dummies, and R5 and R6 are interleaved unit by unit. Each 1 % trim step
+is two parallel units of l = 2.26 um, one in each of two step rows. The other three
 blocks are schematics.
 
 .. figure:: output_pair.png
@@ -106,8 +107,7 @@ signoff's log words those rows "on the schematic", because three blocks have no 
 "model" is the Verilog-A model. Figures are in the unit of their limit.
 
 The shortest bench of each block was also run outside CI at the crossings of the specification's
-ranges (make crossings, on commit ff4f4cb). Every row was met there except trim_steps at slow
-transistors with low resistors, which is listed under `Open items`_.
+ranges (make crossings, on commit 1fd56de), and every row was met there.
 
 .. begin characteristics
 
@@ -509,10 +509,7 @@ differ by 1 mV, not that swing.
 Open items
 ----------
 
-One item is open in signoff/pending.
-
-==================  ==============================================================================
-Item                State
-==================  ==============================================================================
-trim_steps          At the crossing of slow transistors with low resistors and capacitors (1.62 V, -40 C), trim_steps reads 0.330 % at code 0 (make crossings on commit ff4f4cb), above its limit. A step resistor is mostly head resistance, which moves unlike the base units over the resistor corners. gain_100k at that crossing is -0.02 %, so the trimmed gain holds.
-==================  ==============================================================================
+No row is open. signoff/pending is empty, and every binding row of the specification and every
+row of the project is met at every corner in the run named above the tables. The two stretch rows,
+which gate nothing, are missed: gain_1m (gain error at 1 MHz) and wakeup_fast (wake-up within
+1 us), whose figures are in the tables.

@@ -386,3 +386,16 @@ input drew no current, so the carrier's rising crossings fell on exactly 30 us a
 left the window with one crossing, and the model's wake-up time was refused at ss_cold. The
 transistor macro's 1 pF input shunt behind the coil's 1 kOhm delays the crossings by about 1 ns.
 The model now carries the same shunt (c_in).
+
+Trim steps drifting over the resistor corners
+---------------------------------------------
+
+Each 1 % step of R5 and R6 was one res_high_po_5p73 unit of l = 0.51 um, the shortest body that
+Magic passes. About 72 % of such a unit is head resistance, which moves unlike the body of the
+base units over the resistor corners, so at the crossing of slow transistors with low resistors
+and capacitors trim_steps read 0.330 % against 0.25 % (make crossings on ff4f4cb). In a
+resistor-only scratch deck of one string, the worst step error at that crossing was 0.357 % with
+one unit a step, 0.125 % with two parallel units of l = 2.26 um and 0.053 % with four of
+l = 5.80 um, each length set for a step of 0.01 R at tt. Each step is now two parallel units of
+l = 2.26 um, placed in a second step row above the first with the same interleave, so that the
+cell grew 9 um in height and none in width.

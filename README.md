@@ -25,10 +25,12 @@ ratios and trimmed by a 4-bit code.
 
 ![Output pair layout](doc/output_pair.png)
 
-The drawn output pair (218 um by 206 um) holds the sinking and the sourcing side with each
+The drawn output pair (218 um by 215 um) holds the sinking and the sourcing side with each
 conveyor's output device and Z copies in one common-centroid row with dummies, their cascodes in
 a row of the same order, R5 and R6 interleaved unit by unit with a dummy at each end, and the two
-tap trees above the strings. Its own configuration, signoff/output_pair.toml, checks it with
+tap trees above the strings. Each 1 % trim step is two parallel units, one in each of two step
+rows of the same interleave, because a single short unit is mostly head resistance and drifts
+from the base units over the resistor corners. Its own configuration, signoff/output_pair.toml, checks it with
 KLayout, Magic and netgen, matches the merged netlist against the schematic, and simulates the
 extracted block alone at three corners.
 
@@ -178,9 +180,10 @@ half would lose under 0.01 % of its peak, so it costs no measurable gain error.
 The shortest bench of each block was also run outside CI at the crossings of the specification's
 ranges (slow and cold, fast and hot at 1.62 V, slow and hot, and slow transistors against fast
 resistors and back) by `make crossings`, which writes crossings/results.rst with the commit that
-it ran on (ff4f4cb, with the output pair extracted finger by finger). Every row was met there
-except trim_steps at slow transistors with low resistors (0.330 % against 0.25 %), which is listed
-in signoff/pending. Open items, with their figures and reasons, are in signoff/pending.
+it ran on (1fd56de). Every row was met at every crossing. trim_steps, which read 0.330 % at slow
+transistors with low resistors before each step became two parallel units (Design failures,
+"Trim steps drifting over the resistor corners"), reads 0.116 % there. signoff/pending is empty:
+no row is open.
 
 ## Use
 
