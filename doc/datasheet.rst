@@ -112,7 +112,7 @@ ranges (make crossings, on commit 1fd56de), and every row was met there.
 .. begin characteristics
 
 Written by doc/datasheet_table.py from the spec/values.csv of each configuration in the CI run of
-commit bfbcc06. Configuration names the file signoff/NAME.toml, and Bench the bench that printed the
+commit 06d1459. Configuration names the file signoff/NAME.toml, and Bench the bench that printed the
 figure.
 
 Rows
@@ -169,23 +169,23 @@ tt: tt transistors, 1.8 V, 27 C
 ===============================  =====================  =================================  =====================  ===========  =============
 Row                              Limit                  Figure                             View                   Bench        Configuration
 ===============================  =====================  =================================  =====================  ===========  =============
-gain_100k                        +/-2 %                 -0.018                             extracted output_pair  gain100      rectifier
-gain_100k_trimmed_mismatch       +/-2 %                 -0.4753 to 0.4438 (30 samples)     extracted output_pair  trim100      rectifier
-gain_500k                        +/-5 %                 -3.105                             extracted output_pair  gain500      rectifier
-mean_10mv                        5.866 to 6.866 mV      6.107                              extracted output_pair  small        rectifier
-offset_mismatch                  at most 4 mV           sigma 2.808 (sigma of 30 samples)  extracted output_pair  offset       rectifier
+gain_100k                        +/-2 %                 -0.1182                            extracted output_pair  gain100      rectifier
+gain_100k_trimmed_mismatch       +/-2 %                 -0.4971 to 0.4951 (30 samples)     extracted output_pair  trim100      rectifier
+gain_500k                        +/-5 %                 -3.201                             extracted output_pair  gain500      rectifier
+mean_10mv                        5.866 to 6.866 mV      6.101                              extracted output_pair  small        rectifier
+offset_mismatch                  at most 4 mV           sigma 2.399 (sigma of 30 samples)  extracted output_pair  offset       rectifier
 wakeup                           at most 2 us           1.181                              extracted output_pair  wakeup       rectifier
 startup                          0.95 to 1.05           1                                  extracted output_pair  startup      rectifier
 supply_current                   at most 500 uA         211.3                              extracted output_pair  supply       rectifier
-fullwave_tt                      at most 2 %            0.1613                             extracted output_pair  gain100      rectifier
-fullwave                         at most 2 %            0.1613                             extracted output_pair  gain100      rectifier
+fullwave_tt                      at most 2 %            0.1585                             extracted output_pair  gain100      rectifier
+fullwave                         at most 2 %            0.1585                             extracted output_pair  gain100      rectifier
 stability_input                  at least 45 deg        49.35                              extracted output_pair  stability    rectifier
 stability_output                 at least 45 deg        72.6                               extracted output_pair  stability    rectifier
-model_agreement                  at most 1 pp           0.0007                             model                  model        rectifier
-gain_1m                          +/-5 %, stretch        -23.83                             extracted output_pair  gain1m       rectifier
+model_agreement                  at most 1 pp           0.001                              model                  model        rectifier
+gain_1m                          +/-5 %, stretch        -23.92                             extracted output_pair  gain1m       rectifier
 wakeup_fast                      at most 1 us, stretch  1.181                              extracted output_pair  wakeup       rectifier
-gain_100k_outn                   +/-2 %                 0.0108                             extracted output_pair  gain100      rectifier
-gain_100k_outn_trimmed_mismatch  +/-2 %                 -1.48 to 1.523 (30 samples)        extracted output_pair  trim100      rectifier
+gain_100k_outn                   +/-2 %                 -0.0895                            extracted output_pair  gain100      rectifier
+gain_100k_outn_trimmed_mismatch  +/-2 %                 -1.5 to 1.277 (30 samples)         extracted output_pair  trim100      rectifier
 stability_vst                    at least 45 deg        70.91                              extracted output_pair  stability    rectifier
 headroom_z_input_n               at least 0 mV          57.95                              extracted output_pair  headroom     rectifier
 headroom_z_input_p               at least 0 mV          325.1                              extracted output_pair  headroom     rectifier
@@ -201,13 +201,13 @@ headroom_shunt                   at most 10 nA          0.0515                  
 headroom_trim_path               at most 10 kOhm        2.161                              extracted output_pair  headroom     rectifier
 stability_input_port             at least 45 deg        58.32                              extracted output_pair  stability    rectifier
 stability_output_drawn           at least 45 deg        72.12                              extracted output_pair  drawn        rectifier
-trim_steps                       at most 0.25 %         0.0959                             extracted output_pair  trimsteps    rectifier
-model_500k                       at most 1.5 pp         0.1652                             model                  model        rectifier
-model_wakeup                     at most 0.3 us         0.1567                             model                  model        rectifier
-long_gain                        +/-2 %                 0.0149                             model                  model        rectifier
-long_mean_10mv                   5.866 to 6.866 mV      6.11                               model                  model        rectifier
-output_pair_gain                 +/-2 %                 -0.125                             extracted              output_pair  output_pair
-output_pair_halves               at most 2 %            0.0815                             extracted              output_pair  output_pair
+trim_steps                       at most 0.25 %         0.0035                             extracted output_pair  trimsteps    rectifier
+model_500k                       at most 1.5 pp         0.166                              model                  model        rectifier
+model_wakeup                     at most 0.3 us         0.1587                             model                  model        rectifier
+long_gain                        +/-2 %                 -0.1149                            model                  model        rectifier
+long_mean_10mv                   5.866 to 6.866 mV      6.104                              model                  model        rectifier
+output_pair_gain                 +/-2 %                 -0.2251                            extracted              output_pair  output_pair
+output_pair_halves               at most 2 %            0.0819                             extracted              output_pair  output_pair
 ===============================  =====================  =================================  =====================  ===========  =============
 
 ss_cold: ss transistors, 1.62 V, -40 C, high resistors and high capacitors
@@ -216,23 +216,23 @@ ss_cold: ss transistors, 1.62 V, -40 C, high resistors and high capacitors
 ======================  =====================  ===============  =====================  ===========  =============
 Row                     Limit                  Figure           View                   Bench        Configuration
 ======================  =====================  ===============  =====================  ===========  =============
-gain_100k               +/-2 %                 -0.1473          extracted output_pair  gain100      rectifier
-gain_500k               +/-5 %                 -2.999           extracted output_pair  gain500      rectifier
-mean_10mv               5.866 to 6.866 mV      5.97             extracted output_pair  small        rectifier
-wakeup                  at most 2 us           1.728            extracted output_pair  wakeup       rectifier
+gain_100k               +/-2 %                 -0.2874          extracted output_pair  gain100      rectifier
+gain_500k               +/-5 %                 -3.126           extracted output_pair  gain500      rectifier
+mean_10mv               5.866 to 6.866 mV      5.962            extracted output_pair  small        rectifier
+wakeup                  at most 2 us           1.729            extracted output_pair  wakeup       rectifier
 startup                 0.95 to 1.05           1                extracted output_pair  startup      rectifier
-fullwave                at most 2 %            0.6655           extracted output_pair  gain100      rectifier
+fullwave                at most 2 %            0.6675           extracted output_pair  gain100      rectifier
 stability_input         at least 45 deg        50.65            extracted output_pair  stability    rectifier
 stability_output        at least 45 deg        77.19            extracted output_pair  stability    rectifier
-model_agreement         at most 1 pp           0.0135           model                  model        rectifier
-gain_1m                 +/-5 %, stretch        -24.15           extracted output_pair  gain1m       rectifier
-wakeup_fast             at most 1 us, stretch  1.728            extracted output_pair  wakeup       rectifier
-gain_100k_outn          +/-2 %                 -0.07            extracted output_pair  gain100      rectifier
+model_agreement         at most 1 pp           0.0134           model                  model        rectifier
+gain_1m                 +/-5 %, stretch        -24.26           extracted output_pair  gain1m       rectifier
+wakeup_fast             at most 1 us, stretch  1.729            extracted output_pair  wakeup       rectifier
+gain_100k_outn          +/-2 %                 -0.2104          extracted output_pair  gain100      rectifier
 stability_vst           at least 45 deg        74.43            extracted output_pair  stability    rectifier
 headroom_z_input_n      at least 0 mV          29.54            extracted output_pair  headroom     rectifier
 headroom_z_input_p      at least 0 mV          25.93            extracted output_pair  headroom     rectifier
-headroom_z_output_n     at least 0 mV          57.23            extracted output_pair  headroom     rectifier
-headroom_z_output_p     at least 0 mV          33.66            extracted output_pair  headroom     rectifier
+headroom_z_output_n     at least 0 mV          57.24            extracted output_pair  headroom     rectifier
+headroom_z_output_p     at least 0 mV          33.69            extracted output_pair  headroom     rectifier
 headroom_tails          at least 0 mV          26.71            extracted output_pair  headroom     rectifier
 headroom_input_drains   at least 0 mV          67.22            extracted output_pair  headroom     rectifier
 headroom_vst            at least 0 mV          25.78            extracted output_pair  headroom     rectifier
@@ -243,13 +243,13 @@ headroom_shunt          at most 10 nA          0.0009           extracted output
 headroom_trim_path      at most 10 kOhm        7.422            extracted output_pair  headroom     rectifier
 stability_input_port    at least 45 deg        63.24            extracted output_pair  stability    rectifier
 stability_output_drawn  at least 45 deg        77.08            extracted output_pair  drawn        rectifier
-trim_steps              at most 0.25 %         0.1664           extracted output_pair  trimsteps    rectifier
-model_500k              at most 1.5 pp         0.1258           model                  model        rectifier
-model_wakeup            at most 0.3 us         0.175            model                  model        rectifier
-long_gain               +/-2 %                 -0.1618          model                  model        rectifier
-long_mean_10mv          5.866 to 6.866 mV      5.982            model                  model        rectifier
-output_pair_gain        +/-2 %                 -0.0964          extracted              output_pair  output_pair
-output_pair_halves      at most 2 %            0.1172           extracted              output_pair  output_pair
+trim_steps              at most 0.25 %         0.037            extracted output_pair  trimsteps    rectifier
+model_500k              at most 1.5 pp         0.1249           model                  model        rectifier
+model_wakeup            at most 0.3 us         0.1884           model                  model        rectifier
+long_gain               +/-2 %                 -0.2982          model                  model        rectifier
+long_mean_10mv          5.866 to 6.866 mV      5.973            model                  model        rectifier
+output_pair_gain        +/-2 %                 -0.2365          extracted              output_pair  output_pair
+output_pair_halves      at most 2 %            0.1179           extracted              output_pair  output_pair
 ======================  =====================  ===============  =====================  ===========  =============
 
 ff_hot: ff transistors, 1.98 V, 85 C, low resistors and low capacitors
@@ -258,19 +258,19 @@ ff_hot: ff transistors, 1.98 V, 85 C, low resistors and low capacitors
 ======================  =====================  =======  =====================  ===========  =============
 Row                     Limit                  Figure   View                   Bench        Configuration
 ======================  =====================  =======  =====================  ===========  =============
-gain_100k               +/-2 %                 -0.1497  extracted output_pair  gain100      rectifier
-gain_500k               +/-5 %                 -3.252   extracted output_pair  gain500      rectifier
-mean_10mv               5.866 to 6.866 mV      6.144    extracted output_pair  small        rectifier
+gain_100k               +/-2 %                 -0.2341  extracted output_pair  gain100      rectifier
+gain_500k               +/-5 %                 -3.334   extracted output_pair  gain500      rectifier
+mean_10mv               5.866 to 6.866 mV      6.139    extracted output_pair  small        rectifier
 wakeup                  at most 2 us           0.9422   extracted output_pair  wakeup       rectifier
 startup                 0.95 to 1.05           1        extracted output_pair  startup      rectifier
 powerdown_current       at most 500 nA         44.42    extracted output_pair  powerdown    rectifier
-fullwave                at most 2 %            0.5173   extracted output_pair  gain100      rectifier
+fullwave                at most 2 %            0.5148   extracted output_pair  gain100      rectifier
 stability_input         at least 45 deg        49.2     extracted output_pair  stability    rectifier
 stability_output        at least 45 deg        59.88    extracted output_pair  stability    rectifier
 model_agreement         at most 1 pp           0.0047   model                  model        rectifier
-gain_1m                 +/-5 %, stretch        -23.62   extracted output_pair  gain1m       rectifier
+gain_1m                 +/-5 %, stretch        -23.67   extracted output_pair  gain1m       rectifier
 wakeup_fast             at most 1 us, stretch  0.9422   extracted output_pair  wakeup       rectifier
-gain_100k_outn          +/-2 %                 -0.142   extracted output_pair  gain100      rectifier
+gain_100k_outn          +/-2 %                 -0.2265  extracted output_pair  gain100      rectifier
 stability_vst           at least 45 deg        67.82    extracted output_pair  stability    rectifier
 headroom_z_input_n      at least 0 mV          78.19    extracted output_pair  headroom     rectifier
 headroom_z_input_p      at least 0 mV          575.2    extracted output_pair  headroom     rectifier
@@ -285,13 +285,13 @@ headroom_shunt          at most 10 nA          1.118    extracted output_pair  h
 headroom_trim_path      at most 10 kOhm        0.7793   extracted output_pair  headroom     rectifier
 stability_input_port    at least 45 deg        52.33    extracted output_pair  stability    rectifier
 stability_output_drawn  at least 45 deg        61.61    extracted output_pair  drawn        rectifier
-trim_steps              at most 0.25 %         0.0681   extracted output_pair  trimsteps    rectifier
-model_500k              at most 1.5 pp         0.1533   model                  model        rectifier
-model_wakeup            at most 0.3 us         0.0961   model                  model        rectifier
-long_gain               +/-2 %                 -0.1382  model                  model        rectifier
-long_mean_10mv          5.866 to 6.866 mV      6.145    model                  model        rectifier
-output_pair_gain        +/-2 %                 -0.1365  extracted              output_pair  output_pair
-output_pair_halves      at most 2 %            0.0513   extracted              output_pair  output_pair
+trim_steps              at most 0.25 %         0.0108   extracted output_pair  trimsteps    rectifier
+model_500k              at most 1.5 pp         0.153    model                  model        rectifier
+model_wakeup            at most 0.3 us         0.0929   model                  model        rectifier
+long_gain               +/-2 %                 -0.226   model                  model        rectifier
+long_mean_10mv          5.866 to 6.866 mV      6.142    model                  model        rectifier
+output_pair_gain        +/-2 %                 -0.221   extracted              output_pair  output_pair
+output_pair_halves      at most 2 %            0.0515   extracted              output_pair  output_pair
 ======================  =====================  =======  =====================  ===========  =============
 
 .. end characteristics
@@ -303,7 +303,7 @@ Typical curves
 
    Gain error of outp after trim against carrier frequency, 50 to 100 mVpeak at 100 kHz and 75 to
    150 mVpeak at 500 kHz and 1 MHz (rows gain_100k, gain_500k and gain_1m), drawn by doc/curves.py
-   from the CI run of commit e85fbeb.
+   from the CI run of commit 06d1459.
 
 The gain falls with frequency mostly because CCII4 cannot hold x4 at 500 kHz and above. At
 150 mVpeak and 500 kHz x4 swings 0.32 V peak to peak at tt, and with x3 and x4 held by ideal
@@ -324,7 +324,7 @@ stretch row, and in the run shown it is missed at every corner.
 
    outp and outn of an instance enabled at a rising zero crossing of a 100 mVpeak carrier,
    against those of a reference instance started at its operating point, at tt. Drawn by
-   doc/curves.py from the record wakeup_0.txt of the CI run of commit e85fbeb.
+   doc/curves.py from the record wakeup_0.txt of the CI run of commit 06d1459.
 
 Trim procedure
 --------------
@@ -372,13 +372,13 @@ after a 100 us supply ramp over that of an instance started at its operating poi
 
 .. begin rows wakeup wakeup_fast startup supply_current powerdown_current
 
-From the CI run of commit bfbcc06, written by doc/datasheet_table.py.
+From the CI run of commit 06d1459, written by doc/datasheet_table.py.
 
 =================  =====================  =====  =======  ======  =====================
 Row                Limit                  tt     ss_cold  ff_hot  View
 =================  =====================  =====  =======  ======  =====================
-wakeup             at most 2 us           1.181  1.728    0.9422  extracted output_pair
-wakeup_fast        at most 1 us, stretch  1.181  1.728    0.9422  extracted output_pair
+wakeup             at most 2 us           1.181  1.729    0.9422  extracted output_pair
+wakeup_fast        at most 1 us, stretch  1.181  1.729    0.9422  extracted output_pair
 startup            0.95 to 1.05           1      1        1       extracted output_pair
 supply_current     at most 500 uA         211.3                   extracted output_pair
 powerdown_current  at most 500 nA                         44.42   extracted output_pair
@@ -472,17 +472,17 @@ the model and the transistors alike. The long-record rows judge the model agains
 
 .. begin rows model_agreement model_500k model_wakeup long_gain long_mean_10mv
 
-From the CI run of commit bfbcc06, written by doc/datasheet_table.py.
+From the CI run of commit 06d1459, written by doc/datasheet_table.py.
 
-===============  =================  ======  =======  =======  =====
-Row              Limit              tt      ss_cold  ff_hot   View
-===============  =================  ======  =======  =======  =====
-model_agreement  at most 1 pp       0.0007  0.0135   0.0047   model
-model_500k       at most 1.5 pp     0.1652  0.1258   0.1533   model
-model_wakeup     at most 0.3 us     0.1567  0.175    0.0961   model
-long_gain        +/-2 %             0.0149  -0.1618  -0.1382  model
-long_mean_10mv   5.866 to 6.866 mV  6.11    5.982    6.145    model
-===============  =================  ======  =======  =======  =====
+===============  =================  =======  =======  ======  =====
+Row              Limit              tt       ss_cold  ff_hot  View
+===============  =================  =======  =======  ======  =====
+model_agreement  at most 1 pp       0.001    0.0134   0.0047  model
+model_500k       at most 1.5 pp     0.166    0.1249   0.153   model
+model_wakeup     at most 0.3 us     0.1587   0.1884   0.0929  model
+long_gain        +/-2 %             -0.1149  -0.2982  -0.226  model
+long_mean_10mv   5.866 to 6.866 mV  6.104    5.973    6.142   model
+===============  =================  =======  =======  ======  =====
 
 .. end rows
 
@@ -502,8 +502,9 @@ means at larger carriers and at 500 kHz are good to a few tenths of a millivolt,
 between 10 and 50 mVpeak to about half a percentage point. The fitted offsets are the nominal
 ones, and a mismatch sample can be modelled by setting offset_p and offset_n (row
 offset_mismatch gives their sigma on the transistors). For about 0.5 us after the enable edge the
-transistors' outputs swing the wrong way, outp by up to 91 mV at ss_cold, while the model's
-outputs only rise toward their levels. model_wakeup holds the last instant at which the outputs
+transistors' outputs swing the wrong way, outp by up to 91 mV in the model bench's ss_cold record
+(read in the review of the model, Design review), while the model's outputs only rise toward
+their levels. model_wakeup holds the last instant at which the outputs
 differ by 1 mV, not that swing.
 
 Open items

@@ -378,7 +378,7 @@ Finding 13 of the review of the layout and model plans concerns the model.
        pair, and is aimed at long_gain, which judges the model's long record against 2/pi with
        the specification's 2 % of slope. long_mean_10mv holds its 10 mVpeak windows to the
        specification's 0.5 mV. In a scratch run at tt on a patched copy the model followed the
-       slip (gain_diff_pp 0.016 pp), and in the CI run of bfbcc06 long_gain read 16.4 to 16.6 %
+       slip (gain_diff_pp 0.016 pp), and in the CI run of 06d1459 long_gain read 16.3 to 16.5 %
        at the three corners with the fault applied.
      - the fault short_r2_string, long_gain, long_mean_10mv
 

@@ -93,9 +93,8 @@ ip/trim_code.spice, which every bench includes. The current code is 8.
 
 ## Results
 
-The figures below come from the CI run of commit bfbcc06, titled "Datasheet with its table and
-curve generators, the model's long records over 1000 duty cycles at each corner" (`.ci/run` on a
-clean clone with an empty HOME and the shared limits beside it, 2026-12-25), and were taken from
+The figures below come from the CI run of commit 06d1459, titled "Crossings rerun with the paired
+trim steps, every row met at every crossing; pending list empty" (`.ci/run` on a clean clone with an empty HOME and the shared limits beside it, 2026-12-25), and were taken from
 spec/values.csv of each configuration by doc/results_table.py, which wrote the table. "extracted
 output_pair" means the output pair extracted from its layout (wire capacitance only, fingers
 merged) with the other three blocks as schematics; signoff words those rows "on the schematic" in
@@ -109,29 +108,29 @@ same figures as one table a corner.
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain_100k | +/-2 % | extracted output_pair | -0.018 | -0.1473 | -0.1497 |
-| gain_100k_trimmed_mismatch | +/-2 % | extracted output_pair | -0.4753 to 0.4438 (30 samples) |  |  |
-| gain_500k | +/-5 % | extracted output_pair | -3.105 | -2.999 | -3.252 |
-| mean_10mv | 5.866 to 6.866 mV | extracted output_pair | 6.107 | 5.97 | 6.144 |
-| offset_mismatch | at most 4 mV | extracted output_pair | sigma 2.808 (sigma of 30 samples) |  |  |
-| wakeup | at most 2 us | extracted output_pair | 1.181 | 1.728 | 0.9422 |
+| gain_100k | +/-2 % | extracted output_pair | -0.1182 | -0.2874 | -0.2341 |
+| gain_100k_trimmed_mismatch | +/-2 % | extracted output_pair | -0.4971 to 0.4951 (30 samples) |  |  |
+| gain_500k | +/-5 % | extracted output_pair | -3.201 | -3.126 | -3.334 |
+| mean_10mv | 5.866 to 6.866 mV | extracted output_pair | 6.101 | 5.962 | 6.139 |
+| offset_mismatch | at most 4 mV | extracted output_pair | sigma 2.399 (sigma of 30 samples) |  |  |
+| wakeup | at most 2 us | extracted output_pair | 1.181 | 1.729 | 0.9422 |
 | startup | 0.95 to 1.05 | extracted output_pair | 1 | 1 | 1 |
 | supply_current | at most 500 uA | extracted output_pair | 211.3 |  |  |
 | powerdown_current | at most 500 nA | extracted output_pair |  |  | 44.42 |
-| fullwave_tt | at most 2 % | extracted output_pair | 0.1613 |  |  |
-| fullwave | at most 2 % | extracted output_pair | 0.1613 | 0.6655 | 0.5173 |
+| fullwave_tt | at most 2 % | extracted output_pair | 0.1585 |  |  |
+| fullwave | at most 2 % | extracted output_pair | 0.1585 | 0.6675 | 0.5148 |
 | stability_input | at least 45 deg | extracted output_pair | 49.35 | 50.65 | 49.2 |
 | stability_output | at least 45 deg | extracted output_pair | 72.6 | 77.19 | 59.88 |
-| model_agreement | at most 1 pp | model | 0.0007 | 0.0135 | 0.0047 |
-| gain_1m | +/-5 %, stretch | extracted output_pair | -23.83 | -24.15 | -23.62 |
-| wakeup_fast | at most 1 us, stretch | extracted output_pair | 1.181 | 1.728 | 0.9422 |
-| gain_100k_outn | +/-2 % | extracted output_pair | 0.0108 | -0.07 | -0.142 |
-| gain_100k_outn_trimmed_mismatch | +/-2 % | extracted output_pair | -1.48 to 1.523 (30 samples) |  |  |
+| model_agreement | at most 1 pp | model | 0.001 | 0.0134 | 0.0047 |
+| gain_1m | +/-5 %, stretch | extracted output_pair | -23.92 | -24.26 | -23.67 |
+| wakeup_fast | at most 1 us, stretch | extracted output_pair | 1.181 | 1.729 | 0.9422 |
+| gain_100k_outn | +/-2 % | extracted output_pair | -0.0895 | -0.2104 | -0.2265 |
+| gain_100k_outn_trimmed_mismatch | +/-2 % | extracted output_pair | -1.5 to 1.277 (30 samples) |  |  |
 | stability_vst | at least 45 deg | extracted output_pair | 70.91 | 74.43 | 67.82 |
 | headroom_z_input_n | at least 0 mV | extracted output_pair | 57.95 | 29.54 | 78.19 |
 | headroom_z_input_p | at least 0 mV | extracted output_pair | 325.1 | 25.93 | 575.2 |
-| headroom_z_output_n | at least 0 mV | extracted output_pair | 76.81 | 57.23 | 100.4 |
-| headroom_z_output_p | at least 0 mV | extracted output_pair | 132.6 | 33.66 | 241.1 |
+| headroom_z_output_n | at least 0 mV | extracted output_pair | 76.81 | 57.24 | 100.4 |
+| headroom_z_output_p | at least 0 mV | extracted output_pair | 132.6 | 33.69 | 241.1 |
 | headroom_tails | at least 0 mV | extracted output_pair | 74.6 | 26.71 | 111.1 |
 | headroom_input_drains | at least 0 mV | extracted output_pair | 326 | 67.22 | 570.6 |
 | headroom_vst | at least 0 mV | extracted output_pair | 25.91 | 25.78 | 25.86 |
@@ -142,28 +141,28 @@ same figures as one table a corner.
 | headroom_trim_path | at most 10 kOhm | extracted output_pair | 2.161 | 7.422 | 0.7793 |
 | stability_input_port | at least 45 deg | extracted output_pair | 58.32 | 63.24 | 52.33 |
 | stability_output_drawn | at least 45 deg | extracted output_pair | 72.12 | 77.08 | 61.61 |
-| trim_steps | at most 0.25 % | extracted output_pair | 0.0959 | 0.1664 | 0.0681 |
-| model_500k | at most 1.5 pp | model | 0.1652 | 0.1258 | 0.1533 |
-| model_wakeup | at most 0.3 us | model | 0.1567 | 0.175 | 0.0961 |
-| long_gain | +/-2 % | model | 0.0149 | -0.1618 | -0.1382 |
-| long_mean_10mv | 5.866 to 6.866 mV | model | 6.11 | 5.982 | 6.145 |
-| output_pair_gain | +/-2 % | extracted | -0.125 | -0.0964 | -0.1365 |
-| output_pair_halves | at most 2 % | extracted | 0.0815 | 0.1172 | 0.0513 |
+| trim_steps | at most 0.25 % | extracted output_pair | 0.0035 | 0.037 | 0.0108 |
+| model_500k | at most 1.5 pp | model | 0.166 | 0.1249 | 0.153 |
+| model_wakeup | at most 0.3 us | model | 0.1587 | 0.1884 | 0.0929 |
+| long_gain | +/-2 % | model | -0.1149 | -0.2982 | -0.226 |
+| long_mean_10mv | 5.866 to 6.866 mV | model | 6.104 | 5.973 | 6.142 |
+| output_pair_gain | +/-2 % | extracted | -0.2251 | -0.2365 | -0.221 |
+| output_pair_halves | at most 2 % | extracted | 0.0819 | 0.1179 | 0.0515 |
 
-That run took 9 min 46 s in all on 8 cores. It ended in SIGNOFF PASS for
+That run took 10 min 5 s in all on 8 cores. It ended in SIGNOFF PASS for
 signoff/output_pair.toml (DRC, LVS, the extraction, its rows and its planted layout fault, caught
-by LVS; wall time 32 s) and in SIGNOFF PASS for signoff/rectifier.toml (wall time 514 s), with
+by LVS; wall time 41 s) and in SIGNOFF PASS for signoff/rectifier.toml (wall time 519 s), with
 both planted circuit faults caught: narrow_input_z_copy by fullwave_tt (13.5 % at tt), and
-short_r2_string, one unit of R2 left out, by long_gain (16.4 to 16.6 % at the three corners),
+short_r2_string, one unit of R2 left out, by long_gain (16.3 to 16.5 % at the three corners),
 although the fitted model follows the slip and its agreement rows cannot see it.
 
-`make long` on commit 1f6d1a4 fitted the model at each corner and ran it over 1000 duty cycles of
+`make long` on commit 1fd56de fitted the model at each corner and ran it over 1000 duty cycles of
 50 us with the carrier switched by en and stepped from 10 to 150 mVpeak (model/long_records.csv,
 every window, made by the model). The worst gain error between windows of 50 mVpeak and more was
--0.18, -0.22 and -0.33 % at tt, ss_cold and ff_hot, and every 10 mVpeak window's mean lay at
-6.11, 5.98 and 6.14 mV, against the specification's 2 % and 6.37 mV within 0.5 mV.
+-0.30, -0.37 and -0.42 % at tt, ss_cold and ff_hot, and every 10 mVpeak window's mean lay at
+6.10, 5.97 and 6.14 mV, against the specification's 2 % and 6.37 mV within 0.5 mV.
 
-The figures to note against the plan's budgets: gain_500k is -3.0 to -3.3 % against a budget of
+The figures to note against the plan's budgets: gain_500k is -3.1 to -3.3 % against a budget of
 3 %, and the stretch row gain_1m about -24 %. In signoff runs on the schematic before and after
 the output conveyors' devices were lengthened, with their larger compensation, gain_500k at
 ff_hot went from -2.1 % to -3.1 % and gain_1m from -9.5 % to -22.9 %. Wake-up takes 1.73 us at
