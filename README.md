@@ -157,8 +157,8 @@ short_r2_string, one unit of R2 left out, by long_gain (16.3 to 16.5 % at the th
 although the fitted model follows the slip and its agreement rows cannot see it.
 
 `signoff run --release` was run once on each configuration outside CI, on commit da4f83c (the
-commit of this table, whose code is that of 06d1459) with the build of `make test`. Both ended in
-SIGNOFF PASS with the release bars: signoff/output_pair.toml in 35 s and signoff/rectifier.toml in
+commit of this table, whose code is that of 06d1459), with build/ made by `make layout extracted
+model`. Both ended in SIGNOFF PASS with the release bars: signoff/output_pair.toml in 35 s and signoff/rectifier.toml in
 8 min 38 s, with both circuit faults caught and nothing open.
 
 `make long` on commit 1fd56de fitted the model at each corner and ran it over 1000 duty cycles of
