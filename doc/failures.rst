@@ -387,6 +387,14 @@ left the window with one crossing, and the model's wake-up time was refused at s
 transistor macro's 1 pF input shunt behind the coil's 1 kOhm delays the crossings by about 1 ns.
 The model now carries the same shunt (c_in).
 
+Long record refused after 1 ms
+------------------------------
+
+ngspice's wrdata writes times to 9 significant digits. Past 1 ms the steps of a few picoseconds
+that follow each 10 ns PWL edge of the long record printed as equal times, and the record reader
+refused the 1000-window file as a time that does not increase. The long record's deck now sets
+numdgt to 15 before wrdata.
+
 Trim steps drifting over the resistor corners
 ---------------------------------------------
 

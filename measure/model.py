@@ -200,13 +200,9 @@ wrdata output_wake.txt v(sg) v(en_1) v(outp_ref) v(outn_ref) v(outp_1) v(outn_1)
 SMOOTHING = 100e-9
 
 
-# fitted parameters as printed
-PRINTED = [
-    ("gain_p", "", 1), ("gain_n", "", 1), ("dead_p", "_mv", 1e3), ("dead_n", "_mv", 1e3),
-    ("offset_p", "_mv", 1e3), ("offset_n", "_mv", 1e3), ("tau_pole", "_ns", 1e9),
-    ("tau_front", "_ns", 1e9), ("tau_output", "_ns", 1e9), ("idd_on", "_ua", 1e6),
-    ("idd_off", "_na", 1e9), ("idd_signal", "_ua_per_mv", 1e3), ("r_string", "_kohm", 1e-3),
-]
+# fitted parameters as printed, fit_NAME_UNIT in the datasheet's units
+PRINTED = [(name, "_" + unit.lower().replace("/", "_per_") if unit else "", scale)
+           for name, _, unit, scale in long.PARAMETERS]
 
 
 def plateau_pwl(plateaus, edge=10e-9):
@@ -367,7 +363,7 @@ def front_settle(path, resistance):
 
 
 def output_settle(path):
-    _, t, columns = load(path, ["v(sg)", "v(en_1)", "v(outp_ref)", "v(outn_ref)", "v(outp_1)", "v(outn_1)"])
+    _, t, columns = load(path, ["v(outp_ref)", "v(outn_ref)", "v(outp_1)", "v(outn_1)"])
     return max(settle_instant(t, np.abs(columns[f"v(out{side}_1)"] - columns[f"v(out{side}_ref)"]), EDGE)
                for side in ("p", "n")) - EDGE
 

@@ -3,8 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-IDEAL = 2 / math.pi
-NOMINAL_CODE = 8
+from measure.gain import IDEAL
 
 # physical ranges of the fitted parameters, as in model/rectifier.va
 RANGES = {
@@ -91,27 +90,22 @@ def lag_settle(tau, peak, frequency, limit=1e-3):
     return lags_settle([tau], peak, frequency, limit)
 
 
-def solve(settle, taus, peak, frequency, limit):
-    """Factor on taus at which their lags together settle at this instant."""
-    low, high = 1e-6, 1.0
-    while lags_settle([high * tau for tau in taus], peak, frequency, limit) < settle:
-        high *= 2
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if lags_settle([middle * tau for tau in taus], peak, frequency, limit) < settle:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
 def settle_tau(settle, peak, frequency, limit=1e-3):
     """Time constant of the first-order lag that settles as lag_settle at this instant."""
     if not settle > 0:
         raise FitError(f"a settling time of {settle * 1e6:.4f} us fits no lag")
     if peak <= limit:
         raise FitError(f"a peak of {peak * 1e3:.3f} mV never differs by {limit * 1e3:g} mV")
-    return solve(settle, [settle], peak, frequency, limit) * settle
+    low, high = 1e-6 * settle, settle
+    while lag_settle(high, peak, frequency, limit) < settle:
+        high *= 2
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if lag_settle(middle, peak, frequency, limit) < settle:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 def wake_lags(settles, peak, frequency, limit=1e-3):

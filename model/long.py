@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import math
 import subprocess
 import sys
 import tomllib
@@ -10,11 +9,14 @@ import numpy as np
 
 from measure import ngspice_faults, run
 from measure.cycles import MeasurementError, amplitudes, cycle_mean, whole_periods
+from measure.gain import IDEAL
 from measure.waveform import read
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.append(str(ROOT / "doc"))
+from datasheet_table import simple_table  # noqa: E402
+
 OSDI = ROOT / "build" / "model" / "rectifier.osdi"
-IDEAL = 2 / math.pi
 FREQUENCY = 100e3
 
 # duty cycle: en and the carrier on for ON, off for OFF, edges at rising zero crossings
@@ -247,15 +249,10 @@ def write_table(path, cards, printed, commit):
     for name, meaning, unit in (("long_gain_pct", "long record, worst gain error between windows of 50 mVpeak and more", "%"),
                                 ("long_mean_10mv_mv", "long record, worst cycle mean of the 10 mVpeak windows", "mV")):
         lines.append([name, meaning, unit, *(f"{figures[f'{name}_{corner}']:.4g}" for corner in names)])
-    widths = [max(len(row[k]) for row in [header] + lines) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    body = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    body += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in lines]
-    body.append(rule)
     Path(path).write_text(
         f".. written by make long (python3 -m model.long) on commit {commit}, from the cards that\n"
         ".. the model bench fitted at each corner and the model's records over 1000 duty cycles\n\n"
-        + "\n".join(body) + "\n")
+        + simple_table(header, lines) + "\n")
 
 
 def corners(path):

@@ -158,8 +158,8 @@ although the fitted model follows the slip and its agreement rows cannot see it.
 
 `signoff run --release` was run once on each configuration outside CI, on commit da4f83c (the
 commit of this table, whose code is that of 06d1459), with build/ made by `make layout extracted
-model`. Both ended in SIGNOFF PASS with the release bars: signoff/output_pair.toml in 35 s and signoff/rectifier.toml in
-8 min 38 s, with both circuit faults caught and nothing open.
+model`. Both ended in SIGNOFF PASS with the release bars: signoff/output_pair.toml in 35 s and
+signoff/rectifier.toml in 8 min 38 s, with both circuit faults caught and nothing open.
 
 `make long` on commit 1fd56de fitted the model at each corner and ran it over 1000 duty cycles of
 50 us with the carrier switched by en and stepped from 10 to 150 mVpeak (model/long_records.csv,
