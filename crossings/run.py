@@ -23,6 +23,7 @@ BENCHES = [
     ("output_pair", "trimsteps"),
     ("every block", "stability"),
     ("whole macro", "gain100"),
+    ("whole macro", "gain500"),
     ("whole macro", "small"),
 ]
 
