@@ -407,3 +407,30 @@ one unit a step, 0.125 % with two parallel units of l = 2.26 um and 0.053 % with
 l = 5.80 um, each length set for a step of 0.01 R at tt. Each step is now two parallel units of
 l = 2.26 um, placed in a second step row above the first with the same interleave, so that the
 cell grew 9 um in height and none in width.
+
+Gain at 500 kHz at low supply
+-----------------------------
+
+At fast transistors, 85 C and 1.62 V, gain_500k read -5.49 % on outp and -4.34 % on outn with the
+output pair extracted, against -3.33 % and -3.31 % at 1.98 V (signoff sim of gain500). On the
+schematic the same case read -4.83 % and -3.69 %. One transient of the gain500 carrier on the
+schematic saved the drive, x and z nodes of every conveyor, the cascode nodes of the Z copies and
+the drain currents of the output devices, their copies and D1 to D4 (scratch deck, not kept).
+Between the 75 and 150 mVpeak plateaus, the slope of each current's cycle mean at 1.62 V against
+1.98 V showed three losses.
+
+The sourcing Z copies into R5, of CCII4 and of CCII3's turning conveyor, gave 1.3 % and 1.2 % less
+than their output devices, against 0.1 % at 1.98 V. Their cascode gate sits one lvt diode below
+vdd, and that narrow diode drops 1.0 V at 85 C, so at 1.62 V the gate sat at 0.56 V and each
+copy's cascode kept 26 mV at the top of R5 (1.06 V). The cascode was in triode and left the copy's
+drain 0.12 V above its master's, and at the 22 uA peak (17 uA of carrier and 4.7 uA of quiescent
+current) a copy of W = 24 um works near its knee, so it gave 0.8 % less there. At 1.62 V the 0.55 V
+between vdd and the top of R5 must hold both the copy above its knee and the cascode in
+saturation, and such a copy alone needs about 0.5 V of it. This loss reaches outp only.
+
+After each falling crossing CCII4's drive node slews on its tail current, 2.4 uA at this corner and
+4 % less at 1.62 V than at 1.98 V. x4 falls from vref to 0.56 V and z2, one diode drop lower, to
+0.09 V, where CCII2's nfet Z copy is in triode and sinks up to 1.4 uA less than its master (1.1 uA
+at 1.98 V). x4 recovered later at 1.62 V, and D3's mean fell 0.9 % more than x2's. The input
+conveyors' followers lost a further 0.4 % in both halves. Together the three losses put outp 1.95
+points and outn 0.80 points lower than at 1.98 V.
