@@ -31,9 +31,9 @@ xro1 ro1 ro1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.
 vzo1 zo1 0 pwl(0 0 35u 1)
 xzo1 zo1 ro1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 iro2 ro2 0 15u
-xro2 ro2 ro2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xro2 ro2 ro2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 vzo2 zo2 vdd pwl(0 0 35u -1)
-xzo2 zo2 ro2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xzo2 zo2 ro2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * trim tree alone, every tap on one level that ramps over the output range, 1 ua drawn through
 * the selected path

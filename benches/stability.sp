@@ -71,7 +71,7 @@ vinjectstp injectstp 0 dc 0 ac 0
 
 * wiring on the output conveyors' x, hold and drive nodes, the largest of each in the extracted output
 * pair. drive leaves out the coupling between the miller plates, which only adds to the miller cap
-.param cx = 75f chold = 110f cdrive = 50f
+.param cx = 75f chold = 111f cdrive = 54f
 
 * output conveyors open at fb, each with the x load that it has in the macro
 * ccii3 sinks the current that d1 brings from a diode node
@@ -93,7 +93,7 @@ rbreaks4 xs4 fbs4 1g
 cinjects4 fbs4 injects4 1
 vinjects4 injects4 0 dc 0 ac 0
 * the gate of ccii4's z- copy
-xgs4 0 ds4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgs4 0 ds4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 is4 ns4 0 dc {iload}
 xd3 xs4 xs4 ns4 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 cns4 ns4 0 100f

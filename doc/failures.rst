@@ -434,3 +434,25 @@ After each falling crossing CCII4's drive node slews on its tail current, 2.4 uA
 at 1.98 V). x4 recovered later at 1.62 V, and D3's mean fell 0.9 % more than x2's. The input
 conveyors' followers lost a further 0.4 % in both halves. Together the three losses put outp 1.95
 points and outn 0.80 points lower than at 1.98 V.
+
+The sourcing conveyors now run a 2 uA tail at tt, with the Miller capacitor 31.1 um square and the
+nulling resistor L = 35 um in place of 22 um and 50 um, so that their loops keep their crossover
+and the shelf that the resistor leaves above its zero stays under unity at 15 uA. Their output
+devices and Z copies, and CCII4's Z- copy, are W = 48 um, which lowers the copies' knee by about
+0.1 V at 22 uA, and the cascode diodes are L = 4 um, which raises the cascode gate. With the output
+pair extracted the case reads -3.42 % on outp and -2.80 % on outn (signoff sim of gain500).
+
+The other attempts were single schematic runs at the failing case. The diode alone at L = 2 um gave
+-4.73 % but took fast transistors at -40 C and 1.62 V from -3.05 % to -4.39 %. The copies alone at
+W = 48 um gave -5.88 % and -5.14 % (outn), since their gates slowed the drive node further. The
+tail doubled alone gave -3.61 % but left the sourcing loops at 15 uA with 28 deg at ss_cold,
+because the resistor's shelf rose above unity with the first stage's transconductance. Half the
+Miller capacitance at the old tail gave -5.40 %, so the tail current, not the crossover, sets the
+loss. With the tail doubled, a third less quiescent current gained 0.1 points and cut the idle
+loop to 41.7 deg at ff_hot, and a tripled tail gave no more than a doubled one. A diode of
+L = 3 um gave -3.00 % but left the pfet Z copies 0.09 mV under their knee at ss_cold
+(headroom_z_output_p).
+
+At the crossing of fast transistors with high resistors and capacitors, 85 C and 1.62 V, outp
+still reads -5.09 % and outn -4.73 % (-7.34 % and -6.62 % before). At 1.98 V that crossing reads
+-3.79 %, against -5.24 % before.

@@ -42,8 +42,8 @@ xoff3 x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .ends conveyor_sink
 
 .subckt conveyor_source vdd vss en enb vbn vbp vref x fb drive z highz tail
-* tail, 1 uA
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, 2 uA, since the drive node slews on it after every crossing at 500 khz
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin1 load fb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 drive vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half the density of xout
@@ -56,24 +56,26 @@ xquiet1 quiet vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24
 xquiet2 x vref quiet vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gate, one lvt diode below vdd, so that it follows vdd and the lvt threshold
-* l=5 leaves the copies 0.4 V at 15 uA at ss_cold and the cascodes 0.15 V above the top of r5
+* the narrow diode drops about 1 v at 85 c, so at 1.62 v it leaves the copy's cascode little room
+* above the top of r5. l=4 raises the gate as far as the copies' knee at ss_cold allows
 xbiassink cascode vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbiasdiode cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbiasdiode cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output and z copy, cascoded as in conveyor_sink
-* lvt because pfet_01v8 needs 1.3 V of gate drive at ss_cold, l=4 as in conveyor_sink, w=24 for
-* the copy's knee at ss_cold
-xout highx drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* lvt because pfet_01v8 needs 1.3 V of gate drive at ss_cold, l=4 as in conveyor_sink. w=48 keeps
+* the copy above its knee at the 22 uA peak at 500 khz, with its cascode, under the top of r5 at 1.62 v
+xout highx drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xoutcascode x cascode highx vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xcopy highz drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcopy highz drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xcopycascode z cascode highz vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * quiescent cancel, same stack
 xcancel1 cancel vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcancel2 z vref cancel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* miller with nulling resistor
-xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=50
+* miller with nulling resistor, scaled with the tail so that the loop keeps its crossover, and the
+* shelf that the resistor leaves above the zero stays under unity at 15 ua
+xmiller drive mid sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.1
+xnull mid x vss sky130_fd_pr__res_high_po_0p35 l=35
 
 * power-down
 xoff1 drive en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -185,10 +187,10 @@ xturn3 vdd vss en enb vbn vbp vref hold3 hold3 turn3 top5 copyturn3 tailturn3 co
 * ccii4 sources i4, z+ to the r5 string
 xccii4 vdd vss en enb vbn vbp vref x4 x4 drive4 top5 copy4 tail4 conveyor_source
 * z- of ccii4, mirrored the same way into a sinking conveyor
-xcopy4 high4 drive4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcopy4 high4 drive4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xcascode4 hold4 cascode4 high4 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xbiassink4 cascode4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbiasdiode4 cascode4 cascode4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbiasdiode4 cascode4 cascode4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcancel4a cancel4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcancel4b hold4 vref cancel4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xturn4 vdd vss en enb vbn vbp vref hold4 hold4 turn4 top6 copyturn4 tailturn4 conveyor_sink

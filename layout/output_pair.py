@@ -682,7 +682,7 @@ def sink(cell, origin):
 
 # drain, gate, source, w, l as in ip/output_pair.spice
 DEVICES = {
-    "xtail": ("tail", "vbn", "vss", 4, 2),
+    "xtail": ("tail", "vbn", "vss", 8, 2),
     "xin1": ("load", "fb", "tail", 2, 1),
     "xin2": ("drive", "vref", "tail", 2, 1),
     "xload1": ("load", "load", "vdd", 8, 1.5),
@@ -690,31 +690,31 @@ DEVICES = {
     "xquiet1": ("quiet", "vbn", "vss", 12, 4),
     "xquiet2": ("x", "vref", "quiet", 8, 1),
     "xbiassink": ("cascode", "vbn", "vss", 2, 2),
-    "xbiasdiode": ("cascode", "cascode", "vdd", 0.42, 5),
-    "xout": ("highx", "drive", "vdd", 24, 4),
+    "xbiasdiode": ("cascode", "cascode", "vdd", 0.42, 4),
+    "xout": ("highx", "drive", "vdd", 48, 4),
     "xoutcascode": ("x", "cascode", "highx", 64, 0.5),
-    "xcopy": ("highz", "drive", "vdd", 24, 4),
+    "xcopy": ("highz", "drive", "vdd", 48, 4),
     "xcopycascode": ("z", "cascode", "highz", 64, 0.5),
     "xcancel1": ("cancel", "vbn", "vss", 12, 4),
     "xcancel2": ("z", "vref", "cancel", 8, 1),
     "xoff1": ("drive", "en", "vdd", 0.42, 0.15),
     "xoff2": ("load", "en", "vdd", 0.42, 0.15),
-    "xcopy4": ("high4", "drive", "vdd", 24, 4),
+    "xcopy4": ("high4", "drive", "vdd", 48, 4),
     "xcascode4": ("hold4", "cascode4", "high4", 64, 0.5),
     "xbiassink4": ("cascode4", "vbn", "vss", 2, 2),
-    "xbiasdiode4": ("cascode4", "cascode4", "vdd", 0.42, 5),
+    "xbiasdiode4": ("cascode4", "cascode4", "vdd", 0.42, 4),
     "xcancel4a": ("cancel4", "vbn", "vss", 12, 4),
     "xcancel4b": ("hold4", "vref", "cancel4", 8, 1),
 }
-SOURCE_CAP = 22
-SOURCE_NULL = 50
+SOURCE_CAP = 31.1
+SOURCE_NULL = 35
 STACK = ("xcopy4", "xcascode4", "xbiassink4", "xbiasdiode4", "xcancel4a", "xcancel4b")
 
-# rows from the bottom; the z- stack of ccii4 takes letter C, and the tail two letters to keep one finger width
+# rows from the bottom; the z- stack of ccii4 takes letter C, and the tail four letters to keep one finger width
 ROWS = [
     (NFET, "DABCCBAD", {"A": "xquiet1", "B": "xcancel1", "C": "xcancel4a"}),
     (NFET_LVT, "D" + "ABCCBA" * 2 + "D", {"A": "xquiet2", "B": "xcancel2", "C": "xcancel4b"}),
-    (NFET, "BAEC", {"A": "xtail", "E": "xtail", "B": "xbiassink", "C": "xbiassink4"}),
+    (NFET, "BAEFGC", {"A": "xtail", "E": "xtail", "F": "xtail", "G": "xtail", "B": "xbiassink", "C": "xbiassink4"}),
     (NFET_LVT, "DABBAD", {"A": "xin1", "B": "xin2"}),
     (PFET_LVT, "DABBAABBAD", {"A": "xload1", "B": "xload2"}),
     (PFET, "AB", {"A": "xoff1", "B": "xoff2"}),
