@@ -56,8 +56,18 @@ def number(value):
     return f"{float(value):.4g}"
 
 
+def point(where):
+    """The operating point of a value ("temp=85 vdd=1.62"), or None for a mismatch sample."""
+    words = where.replace(",", " ").split()[1:]
+    if "sample" in words or any(word.startswith("seed=") for word in words):
+        return None
+    return " ".join(word for word in words if "=" in word)
+
+
 def figures(path):
-    """{row: {corner: text}} from a values.csv; several values at one corner are samples."""
+    """{row: {corner: text}} from a values.csv. Several values at one corner are mismatch samples,
+    shown as their span, or the operating points of a row's at, shown as the lowest and the
+    highest with their points."""
     table = {}
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
@@ -75,15 +85,22 @@ def figures(path):
         for corner, values in corners.items():
             numbers = [value for value, _, _ in values]
             where = values[0][1]
+            points = [point(where) for _, where, _ in values]
             if "sigma of" in where:
                 cell = f"sigma {number(numbers[0])} ({where.split(', ', 1)[1]})"
-            elif len(values) > 1:
+            elif len(values) > 1 and all(found is None for found in points):
                 cell = f"{number(min(numbers))} to {number(max(numbers))} ({len(values)} samples)"
+            elif len(values) > 1:
+                if not all(points) or len(set(points)) != len(points):
+                    raise ValueError(f"{path}: row {row} has several values at {corner} that are "
+                                     "neither samples nor distinct operating points")
+                low, high = min(values), max(values)
+                cell = f"{number(low[0])} ({point(low[1])}) to {number(high[0])} ({point(high[1])})"
             else:
                 cell = number(numbers[0])
-            extra = [word for word in where.replace(",", " ").split()[1:] if "=" in word]
-            if extra and "samples" not in cell:
-                cell += f" ({' '.join(extra)})"
+                extra = [word for word in where.replace(",", " ").split()[1:] if "=" in word]
+                if extra:
+                    cell += f" ({' '.join(extra)})"
             text.setdefault(row, {})[corner] = cell
     return text
 

@@ -121,3 +121,31 @@ def test_rows_of_the_model_bench_read_model(tmp_path):
     lines = results_table.table([(config, csv)], set()).splitlines()
     assert lines[5] == "| model | at most 1 pp | model | 0.01 |  |  |"
     assert lines[2].split(" | ")[2] == "extracted pair"
+
+
+POINTS = """row,where,value,unit,netlist
+gain,tt temp=85 vdd=1.62,-3.4,%,layout
+gain,tt temp=-40 vdd=1.98,-1.1,%,layout
+gain,ss_cold temp=-40 vdd=1.98,-0.7,%,layout
+gain,ss_cold temp=85 vdd=1.62,-2.9,%,layout
+offset,"tt, sigma of 3 samples",2.62,mV,layout
+spread,tt seed=1,-0.5,%,layout
+"""
+
+
+def test_operating_points_show_both_ends_with_their_points(tmp_path):
+    # the lowest value comes first in one corner's records and last in the other's
+    config, csv, pending = files(tmp_path, POINTS)
+    lines = results_table.table([(config, csv)], results_table.pending_rows(pending)).splitlines()
+    assert lines[2] == ("| gain | +/-2 % | extracted pair | -3.4 (temp=85 vdd=1.62) to -1.1 (temp=-40 vdd=1.98) | "
+                        "-2.9 (temp=85 vdd=1.62) to -0.7 (temp=-40 vdd=1.98) |  |")
+    assert lines[4] == "| spread | +/-2 % | extracted pair | -0.5 (seed=1) |  |  |"
+
+
+@pytest.mark.parametrize("values", ["gain,tt,-3.4,%,layout\ngain,tt,-1.1,%,layout\n",
+                                    "gain,tt temp=85,-3.4,%,layout\ngain,tt temp=85,-1.1,%,layout\n",
+                                    "gain,tt temp=85,-3.4,%,layout\ngain,tt sample 2,-1.1,%,layout\n"])
+def test_several_values_of_no_kind_fail(tmp_path, values):
+    config, csv, pending = files(tmp_path, "row,where,value,unit,netlist\n" + values)
+    with pytest.raises(ValueError, match="neither samples nor distinct operating points"):
+        results_table.figures(csv)
