@@ -106,13 +106,15 @@ signoff's log words those rows "on the schematic", because three blocks have no 
 "extracted" is the drawn output pair alone, with its input split into halves by ideal sources.
 "model" is the Verilog-A model. Figures are in the unit of their limit.
 
-The shortest bench of each block was also run outside CI at the crossings of the specification's
-ranges (make crossings, on commit 1fd56de), and every row was met there.
+The shortest bench of each block and the 500 kHz gain bench were also run outside CI at the
+crossings of the specification's ranges (make crossings, on commit a48fd50), and every row was met
+there except gain_500k_ends, which fails at fast transistors with high resistors and capacitors,
+85 C and 1.62 V, where outp reads -5.09 %.
 
 .. begin characteristics
 
 Written by doc/datasheet_table.py from the spec/values.csv of each configuration in the CI run of
-commit 06d1459. Configuration names the file signoff/NAME.toml, and Bench the bench that printed the
+commit e886ea7. Configuration names the file signoff/NAME.toml, and Bench the bench that printed the
 figure.
 
 Rows
@@ -137,6 +139,8 @@ stability_output                 Phase margin of the output conveyors' loops, wo
 model_agreement                  Verilog-A model against the transistors, gain error at 100 kHz
 gain_1m                          Gain error at 1 MHz, 75 to 150 mVpeak, after trim
 wakeup_fast                      Wake-up within 1 us
+gain_500k_ends                   Gain error of outp at 500 kHz, 75 to 150 mVpeak, after trim, at both ends of the supply and temperature ranges
+gain_500k_outn_ends              Gain error of outn at 500 kHz, as gain_500k_ends
 gain_100k_outn                   Gain error of outn at 100 kHz, 50 to 100 mVpeak, after trim
 gain_100k_outn_trimmed_mismatch  Gain error of outn at 100 kHz, 50 to 100 mVpeak, each mismatch sample trimmed at typical on outp
 stability_vst                    Phase margin of the vst driver's loop, worst of idle and 15 uA either way
@@ -166,133 +170,139 @@ output_pair_halves               Half-cycle means of outp agree, output pair alo
 tt: tt transistors, 1.8 V, 27 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-===============================  =====================  =================================  =====================  ===========  =============
-Row                              Limit                  Figure                             View                   Bench        Configuration
-===============================  =====================  =================================  =====================  ===========  =============
-gain_100k                        +/-2 %                 -0.1182                            extracted output_pair  gain100      rectifier
-gain_100k_trimmed_mismatch       +/-2 %                 -0.4971 to 0.4951 (30 samples)     extracted output_pair  trim100      rectifier
-gain_500k                        +/-5 %                 -3.201                             extracted output_pair  gain500      rectifier
-mean_10mv                        5.866 to 6.866 mV      6.101                              extracted output_pair  small        rectifier
-offset_mismatch                  at most 4 mV           sigma 2.399 (sigma of 30 samples)  extracted output_pair  offset       rectifier
-wakeup                           at most 2 us           1.181                              extracted output_pair  wakeup       rectifier
-startup                          0.95 to 1.05           1                                  extracted output_pair  startup      rectifier
-supply_current                   at most 500 uA         211.3                              extracted output_pair  supply       rectifier
-fullwave_tt                      at most 2 %            0.1585                             extracted output_pair  gain100      rectifier
-fullwave                         at most 2 %            0.1585                             extracted output_pair  gain100      rectifier
-stability_input                  at least 45 deg        49.35                              extracted output_pair  stability    rectifier
-stability_output                 at least 45 deg        72.6                               extracted output_pair  stability    rectifier
-model_agreement                  at most 1 pp           0.001                              model                  model        rectifier
-gain_1m                          +/-5 %, stretch        -23.92                             extracted output_pair  gain1m       rectifier
-wakeup_fast                      at most 1 us, stretch  1.181                              extracted output_pair  wakeup       rectifier
-gain_100k_outn                   +/-2 %                 -0.0895                            extracted output_pair  gain100      rectifier
-gain_100k_outn_trimmed_mismatch  +/-2 %                 -1.5 to 1.277 (30 samples)         extracted output_pair  trim100      rectifier
-stability_vst                    at least 45 deg        70.91                              extracted output_pair  stability    rectifier
-headroom_z_input_n               at least 0 mV          57.95                              extracted output_pair  headroom     rectifier
-headroom_z_input_p               at least 0 mV          325.1                              extracted output_pair  headroom     rectifier
-headroom_z_output_n              at least 0 mV          76.81                              extracted output_pair  headroom     rectifier
-headroom_z_output_p              at least 0 mV          132.6                              extracted output_pair  headroom     rectifier
-headroom_tails                   at least 0 mV          74.6                               extracted output_pair  headroom     rectifier
-headroom_input_drains            at least 0 mV          326                                extracted output_pair  headroom     rectifier
-headroom_vst                     at least 0 mV          25.91                              extracted output_pair  headroom     rectifier
-headroom_stack                   at least 0 mV          632.1                              extracted output_pair  headroom     rectifier
-headroom_junction                at most 15 nA          0.0215                             extracted output_pair  headroom     rectifier
-headroom_junction_hot            at most 15 nA          0.3716 (temp=85)                   extracted output_pair  headroom     rectifier
-headroom_shunt                   at most 10 nA          0.0515                             extracted output_pair  headroom     rectifier
-headroom_trim_path               at most 10 kOhm        2.161                              extracted output_pair  headroom     rectifier
-stability_input_port             at least 45 deg        58.32                              extracted output_pair  stability    rectifier
-stability_output_drawn           at least 45 deg        72.12                              extracted output_pair  drawn        rectifier
-trim_steps                       at most 0.25 %         0.0035                             extracted output_pair  trimsteps    rectifier
-model_500k                       at most 1.5 pp         0.166                              model                  model        rectifier
-model_wakeup                     at most 0.3 us         0.1587                             model                  model        rectifier
-long_gain                        +/-2 %                 -0.1149                            model                  model        rectifier
-long_mean_10mv                   5.866 to 6.866 mV      6.104                              model                  model        rectifier
-output_pair_gain                 +/-2 %                 -0.2251                            extracted              output_pair  output_pair
-output_pair_halves               at most 2 %            0.0819                             extracted              output_pair  output_pair
-===============================  =====================  =================================  =====================  ===========  =============
+===============================  =====================  ========================================================  =====================  ===========  =============
+Row                              Limit                  Figure                                                    View                   Bench        Configuration
+===============================  =====================  ========================================================  =====================  ===========  =============
+gain_100k                        +/-2 %                 -0.099                                                    extracted output_pair  gain100      rectifier
+gain_100k_trimmed_mismatch       +/-2 %                 -0.4988 to 0.4917 (30 samples)                            extracted output_pair  trim100      rectifier
+gain_500k                        +/-5 %                 -1.958                                                    extracted output_pair  gain500      rectifier
+mean_10mv                        5.866 to 6.866 mV      6.104                                                     extracted output_pair  small        rectifier
+offset_mismatch                  at most 4 mV           sigma 2.343 (sigma of 30 samples)                         extracted output_pair  offset       rectifier
+wakeup                           at most 2 us           1.205                                                     extracted output_pair  wakeup       rectifier
+startup                          0.95 to 1.05           1                                                         extracted output_pair  startup      rectifier
+supply_current                   at most 500 uA         215                                                       extracted output_pair  supply       rectifier
+fullwave_tt                      at most 2 %            0.1364                                                    extracted output_pair  gain100      rectifier
+fullwave                         at most 2 %            0.1364                                                    extracted output_pair  gain100      rectifier
+stability_input                  at least 45 deg        49.35                                                     extracted output_pair  stability    rectifier
+stability_output                 at least 45 deg        72.48                                                     extracted output_pair  stability    rectifier
+model_agreement                  at most 1 pp           0.0014                                                    model                  model        rectifier
+gain_1m                          +/-5 %, stretch        -16.05                                                    extracted output_pair  gain1m       rectifier
+wakeup_fast                      at most 1 us, stretch  1.205                                                     extracted output_pair  wakeup       rectifier
+gain_500k_ends                   +/-5 %                 -3.078 (temp=85 vdd=1.62) to -0.9867 (temp=-40 vdd=1.98)  extracted output_pair  gain500      rectifier
+gain_500k_outn_ends              +/-5 %                 -2.601 (temp=85 vdd=1.62) to -0.9239 (temp=-40 vdd=1.98)  extracted output_pair  gain500      rectifier
+gain_100k_outn                   +/-2 %                 -0.0712                                                   extracted output_pair  gain100      rectifier
+gain_100k_outn_trimmed_mismatch  +/-2 %                 -1.452 to 1.203 (30 samples)                              extracted output_pair  trim100      rectifier
+stability_vst                    at least 45 deg        70.91                                                     extracted output_pair  stability    rectifier
+headroom_z_input_n               at least 0 mV          61.21                                                     extracted output_pair  headroom     rectifier
+headroom_z_input_p               at least 0 mV          325.1                                                     extracted output_pair  headroom     rectifier
+headroom_z_output_n              at least 0 mV          76.78                                                     extracted output_pair  headroom     rectifier
+headroom_z_output_p              at least 0 mV          141.6                                                     extracted output_pair  headroom     rectifier
+headroom_tails                   at least 0 mV          63.33                                                     extracted output_pair  headroom     rectifier
+headroom_input_drains            at least 0 mV          326                                                       extracted output_pair  headroom     rectifier
+headroom_vst                     at least 0 mV          25.92                                                     extracted output_pair  headroom     rectifier
+headroom_stack                   at least 0 mV          632.2                                                     extracted output_pair  headroom     rectifier
+headroom_junction                at most 15 nA          0.0215                                                    extracted output_pair  headroom     rectifier
+headroom_junction_hot            at most 15 nA          0.3715 (temp=85)                                          extracted output_pair  headroom     rectifier
+headroom_shunt                   at most 10 nA          0.0515                                                    extracted output_pair  headroom     rectifier
+headroom_trim_path               at most 10 kOhm        2.161                                                     extracted output_pair  headroom     rectifier
+stability_input_port             at least 45 deg        58.32                                                     extracted output_pair  stability    rectifier
+stability_output_drawn           at least 45 deg        72.09                                                     extracted output_pair  drawn        rectifier
+trim_steps                       at most 0.25 %         0.0034                                                    extracted output_pair  trimsteps    rectifier
+model_500k                       at most 1.5 pp         0.1495                                                    model                  model        rectifier
+model_wakeup                     at most 0.3 us         0.1291                                                    model                  model        rectifier
+long_gain                        +/-2 %                 -0.1038                                                   model                  model        rectifier
+long_mean_10mv                   5.866 to 6.866 mV      6.106                                                     model                  model        rectifier
+output_pair_gain                 +/-2 %                 -0.2238                                                   extracted              output_pair  output_pair
+output_pair_halves               at most 2 %            0.0567                                                    extracted              output_pair  output_pair
+===============================  =====================  ========================================================  =====================  ===========  =============
 
 ss_cold: ss transistors, 1.62 V, -40 C, high resistors and high capacitors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-======================  =====================  ===============  =====================  ===========  =============
-Row                     Limit                  Figure           View                   Bench        Configuration
-======================  =====================  ===============  =====================  ===========  =============
-gain_100k               +/-2 %                 -0.2874          extracted output_pair  gain100      rectifier
-gain_500k               +/-5 %                 -3.126           extracted output_pair  gain500      rectifier
-mean_10mv               5.866 to 6.866 mV      5.962            extracted output_pair  small        rectifier
-wakeup                  at most 2 us           1.729            extracted output_pair  wakeup       rectifier
-startup                 0.95 to 1.05           1                extracted output_pair  startup      rectifier
-fullwave                at most 2 %            0.6675           extracted output_pair  gain100      rectifier
-stability_input         at least 45 deg        50.65            extracted output_pair  stability    rectifier
-stability_output        at least 45 deg        77.19            extracted output_pair  stability    rectifier
-model_agreement         at most 1 pp           0.0134           model                  model        rectifier
-gain_1m                 +/-5 %, stretch        -24.26           extracted output_pair  gain1m       rectifier
-wakeup_fast             at most 1 us, stretch  1.729            extracted output_pair  wakeup       rectifier
-gain_100k_outn          +/-2 %                 -0.2104          extracted output_pair  gain100      rectifier
-stability_vst           at least 45 deg        74.43            extracted output_pair  stability    rectifier
-headroom_z_input_n      at least 0 mV          29.54            extracted output_pair  headroom     rectifier
-headroom_z_input_p      at least 0 mV          25.93            extracted output_pair  headroom     rectifier
-headroom_z_output_n     at least 0 mV          57.24            extracted output_pair  headroom     rectifier
-headroom_z_output_p     at least 0 mV          33.69            extracted output_pair  headroom     rectifier
-headroom_tails          at least 0 mV          26.71            extracted output_pair  headroom     rectifier
-headroom_input_drains   at least 0 mV          67.22            extracted output_pair  headroom     rectifier
-headroom_vst            at least 0 mV          25.78            extracted output_pair  headroom     rectifier
-headroom_stack          at least 0 mV          68.27            extracted output_pair  headroom     rectifier
-headroom_junction       at most 15 nA          0.0023           extracted output_pair  headroom     rectifier
-headroom_junction_hot   at most 15 nA          1.079 (temp=85)  extracted output_pair  headroom     rectifier
-headroom_shunt          at most 10 nA          0.0009           extracted output_pair  headroom     rectifier
-headroom_trim_path      at most 10 kOhm        7.422            extracted output_pair  headroom     rectifier
-stability_input_port    at least 45 deg        63.24            extracted output_pair  stability    rectifier
-stability_output_drawn  at least 45 deg        77.08            extracted output_pair  drawn        rectifier
-trim_steps              at most 0.25 %         0.037            extracted output_pair  trimsteps    rectifier
-model_500k              at most 1.5 pp         0.1249           model                  model        rectifier
-model_wakeup            at most 0.3 us         0.1884           model                  model        rectifier
-long_gain               +/-2 %                 -0.2982          model                  model        rectifier
-long_mean_10mv          5.866 to 6.866 mV      5.973            model                  model        rectifier
-output_pair_gain        +/-2 %                 -0.2365          extracted              output_pair  output_pair
-output_pair_halves      at most 2 %            0.1179           extracted              output_pair  output_pair
-======================  =====================  ===============  =====================  ===========  =============
+======================  =====================  ========================================================  =====================  ===========  =============
+Row                     Limit                  Figure                                                    View                   Bench        Configuration
+======================  =====================  ========================================================  =====================  ===========  =============
+gain_100k               +/-2 %                 -0.2577                                                   extracted output_pair  gain100      rectifier
+gain_500k               +/-5 %                 -1.819                                                    extracted output_pair  gain500      rectifier
+mean_10mv               5.866 to 6.866 mV      5.963                                                     extracted output_pair  small        rectifier
+wakeup                  at most 2 us           1.765                                                     extracted output_pair  wakeup       rectifier
+startup                 0.95 to 1.05           1                                                         extracted output_pair  startup      rectifier
+fullwave                at most 2 %            0.7013                                                    extracted output_pair  gain100      rectifier
+stability_input         at least 45 deg        50.65                                                     extracted output_pair  stability    rectifier
+stability_output        at least 45 deg        72.84                                                     extracted output_pair  stability    rectifier
+model_agreement         at most 1 pp           0.01                                                      model                  model        rectifier
+gain_1m                 +/-5 %, stretch        -16.72                                                    extracted output_pair  gain1m       rectifier
+wakeup_fast             at most 1 us, stretch  1.765                                                     extracted output_pair  wakeup       rectifier
+gain_500k_ends          +/-5 %                 -2.888 (temp=85 vdd=1.62) to -0.7454 (temp=-40 vdd=1.98)  extracted output_pair  gain500      rectifier
+gain_500k_outn_ends     +/-5 %                 -2.476 (temp=85 vdd=1.62) to -0.6753 (temp=-40 vdd=1.98)  extracted output_pair  gain500      rectifier
+gain_100k_outn          +/-2 %                 -0.1847                                                   extracted output_pair  gain100      rectifier
+stability_vst           at least 45 deg        74.43                                                     extracted output_pair  stability    rectifier
+headroom_z_input_n      at least 0 mV          32.65                                                     extracted output_pair  headroom     rectifier
+headroom_z_input_p      at least 0 mV          25.93                                                     extracted output_pair  headroom     rectifier
+headroom_z_output_n     at least 0 mV          57.2                                                      extracted output_pair  headroom     rectifier
+headroom_z_output_p     at least 0 mV          45.12                                                     extracted output_pair  headroom     rectifier
+headroom_tails          at least 0 mV          25.69                                                     extracted output_pair  headroom     rectifier
+headroom_input_drains   at least 0 mV          67.22                                                     extracted output_pair  headroom     rectifier
+headroom_vst            at least 0 mV          25.7                                                      extracted output_pair  headroom     rectifier
+headroom_stack          at least 0 mV          68.27                                                     extracted output_pair  headroom     rectifier
+headroom_junction       at most 15 nA          0.0023                                                    extracted output_pair  headroom     rectifier
+headroom_junction_hot   at most 15 nA          1.079 (temp=85)                                           extracted output_pair  headroom     rectifier
+headroom_shunt          at most 10 nA          0.0009                                                    extracted output_pair  headroom     rectifier
+headroom_trim_path      at most 10 kOhm        7.422                                                     extracted output_pair  headroom     rectifier
+stability_input_port    at least 45 deg        63.24                                                     extracted output_pair  stability    rectifier
+stability_output_drawn  at least 45 deg        61.34                                                     extracted output_pair  drawn        rectifier
+trim_steps              at most 0.25 %         0.0371                                                    extracted output_pair  trimsteps    rectifier
+model_500k              at most 1.5 pp         0.0969                                                    model                  model        rectifier
+model_wakeup            at most 0.3 us         0.1834                                                    model                  model        rectifier
+long_gain               +/-2 %                 -0.2708                                                   model                  model        rectifier
+long_mean_10mv          5.866 to 6.866 mV      5.972                                                     model                  model        rectifier
+output_pair_gain        +/-2 %                 -0.2309                                                   extracted              output_pair  output_pair
+output_pair_halves      at most 2 %            0.0964                                                    extracted              output_pair  output_pair
+======================  =====================  ========================================================  =====================  ===========  =============
 
 ff_hot: ff transistors, 1.98 V, 85 C, low resistors and low capacitors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-======================  =====================  =======  =====================  ===========  =============
-Row                     Limit                  Figure   View                   Bench        Configuration
-======================  =====================  =======  =====================  ===========  =============
-gain_100k               +/-2 %                 -0.2341  extracted output_pair  gain100      rectifier
-gain_500k               +/-5 %                 -3.334   extracted output_pair  gain500      rectifier
-mean_10mv               5.866 to 6.866 mV      6.139    extracted output_pair  small        rectifier
-wakeup                  at most 2 us           0.9422   extracted output_pair  wakeup       rectifier
-startup                 0.95 to 1.05           1        extracted output_pair  startup      rectifier
-powerdown_current       at most 500 nA         44.42    extracted output_pair  powerdown    rectifier
-fullwave                at most 2 %            0.5148   extracted output_pair  gain100      rectifier
-stability_input         at least 45 deg        49.2     extracted output_pair  stability    rectifier
-stability_output        at least 45 deg        59.88    extracted output_pair  stability    rectifier
-model_agreement         at most 1 pp           0.0047   model                  model        rectifier
-gain_1m                 +/-5 %, stretch        -23.67   extracted output_pair  gain1m       rectifier
-wakeup_fast             at most 1 us, stretch  0.9422   extracted output_pair  wakeup       rectifier
-gain_100k_outn          +/-2 %                 -0.2265  extracted output_pair  gain100      rectifier
-stability_vst           at least 45 deg        67.82    extracted output_pair  stability    rectifier
-headroom_z_input_n      at least 0 mV          78.19    extracted output_pair  headroom     rectifier
-headroom_z_input_p      at least 0 mV          575.2    extracted output_pair  headroom     rectifier
-headroom_z_output_n     at least 0 mV          100.4    extracted output_pair  headroom     rectifier
-headroom_z_output_p     at least 0 mV          241.1    extracted output_pair  headroom     rectifier
-headroom_tails          at least 0 mV          111.1    extracted output_pair  headroom     rectifier
-headroom_input_drains   at least 0 mV          570.6    extracted output_pair  headroom     rectifier
-headroom_vst            at least 0 mV          25.86    extracted output_pair  headroom     rectifier
-headroom_stack          at least 0 mV          949.7    extracted output_pair  headroom     rectifier
-headroom_junction       at most 15 nA          0.2341   extracted output_pair  headroom     rectifier
-headroom_shunt          at most 10 nA          1.118    extracted output_pair  headroom     rectifier
-headroom_trim_path      at most 10 kOhm        0.7793   extracted output_pair  headroom     rectifier
-stability_input_port    at least 45 deg        52.33    extracted output_pair  stability    rectifier
-stability_output_drawn  at least 45 deg        61.61    extracted output_pair  drawn        rectifier
-trim_steps              at most 0.25 %         0.0108   extracted output_pair  trimsteps    rectifier
-model_500k              at most 1.5 pp         0.153    model                  model        rectifier
-model_wakeup            at most 0.3 us         0.0929   model                  model        rectifier
-long_gain               +/-2 %                 -0.226   model                  model        rectifier
-long_mean_10mv          5.866 to 6.866 mV      6.142    model                  model        rectifier
-output_pair_gain        +/-2 %                 -0.221   extracted              output_pair  output_pair
-output_pair_halves      at most 2 %            0.0515   extracted              output_pair  output_pair
-======================  =====================  =======  =====================  ===========  =============
+======================  =====================  =======================================================  =====================  ===========  =============
+Row                     Limit                  Figure                                                   View                   Bench        Configuration
+======================  =====================  =======================================================  =====================  ===========  =============
+gain_100k               +/-2 %                 -0.2166                                                  extracted output_pair  gain100      rectifier
+gain_500k               +/-5 %                 -2.212                                                   extracted output_pair  gain500      rectifier
+mean_10mv               5.866 to 6.866 mV      6.143                                                    extracted output_pair  small        rectifier
+wakeup                  at most 2 us           0.9711                                                   extracted output_pair  wakeup       rectifier
+startup                 0.95 to 1.05           1                                                        extracted output_pair  startup      rectifier
+powerdown_current       at most 500 nA         57.03                                                    extracted output_pair  powerdown    rectifier
+fullwave                at most 2 %            0.4937                                                   extracted output_pair  gain100      rectifier
+stability_input         at least 45 deg        49.2                                                     extracted output_pair  stability    rectifier
+stability_output        at least 45 deg        60.32                                                    extracted output_pair  stability    rectifier
+model_agreement         at most 1 pp           0.0033                                                   model                  model        rectifier
+gain_1m                 +/-5 %, stretch        -15.77                                                   extracted output_pair  gain1m       rectifier
+wakeup_fast             at most 1 us, stretch  0.9711                                                   extracted output_pair  wakeup       rectifier
+gain_500k_ends          +/-5 %                 -3.416 (temp=85 vdd=1.62) to -1.151 (temp=-40 vdd=1.98)  extracted output_pair  gain500      rectifier
+gain_500k_outn_ends     +/-5 %                 -2.802 (temp=85 vdd=1.62) to -1.097 (temp=-40 vdd=1.98)  extracted output_pair  gain500      rectifier
+gain_100k_outn          +/-2 %                 -0.2092                                                  extracted output_pair  gain100      rectifier
+stability_vst           at least 45 deg        67.81                                                    extracted output_pair  stability    rectifier
+headroom_z_input_n      at least 0 mV          81.82                                                    extracted output_pair  headroom     rectifier
+headroom_z_input_p      at least 0 mV          575.2                                                    extracted output_pair  headroom     rectifier
+headroom_z_output_n     at least 0 mV          100.3                                                    extracted output_pair  headroom     rectifier
+headroom_z_output_p     at least 0 mV          253.5                                                    extracted output_pair  headroom     rectifier
+headroom_tails          at least 0 mV          92.58                                                    extracted output_pair  headroom     rectifier
+headroom_input_drains   at least 0 mV          570.6                                                    extracted output_pair  headroom     rectifier
+headroom_vst            at least 0 mV          25.86                                                    extracted output_pair  headroom     rectifier
+headroom_stack          at least 0 mV          949.7                                                    extracted output_pair  headroom     rectifier
+headroom_junction       at most 15 nA          0.2341                                                   extracted output_pair  headroom     rectifier
+headroom_shunt          at most 10 nA          1.118                                                    extracted output_pair  headroom     rectifier
+headroom_trim_path      at most 10 kOhm        0.7793                                                   extracted output_pair  headroom     rectifier
+stability_input_port    at least 45 deg        52.33                                                    extracted output_pair  stability    rectifier
+stability_output_drawn  at least 45 deg        61.71                                                    extracted output_pair  drawn        rectifier
+trim_steps              at most 0.25 %         0.0103                                                   extracted output_pair  trimsteps    rectifier
+model_500k              at most 1.5 pp         0.0684                                                   model                  model        rectifier
+model_wakeup            at most 0.3 us         0.118                                                    model                  model        rectifier
+long_gain               +/-2 %                 -0.2281                                                  model                  model        rectifier
+long_mean_10mv          5.866 to 6.866 mV      6.145                                                    model                  model        rectifier
+output_pair_gain        +/-2 %                 -0.2204                                                  extracted              output_pair  output_pair
+output_pair_halves      at most 2 %            0.0297                                                   extracted              output_pair  output_pair
+======================  =====================  =======================================================  =====================  ===========  =============
 
 .. end characteristics
 
@@ -303,10 +313,10 @@ Typical curves
 
    Gain error of outp after trim against carrier frequency, 50 to 100 mVpeak at 100 kHz and 75 to
    150 mVpeak at 500 kHz and 1 MHz (rows gain_100k, gain_500k and gain_1m), drawn by doc/curves.py
-   from the CI run of commit 06d1459.
+   from the CI run of commit e886ea7.
 
 The gain falls with frequency mostly because CCII4 cannot hold x4 at 500 kHz and above. At
-150 mVpeak and 500 kHz x4 swings 0.32 V peak to peak at tt, and with x3 and x4 held by ideal
+150 mVpeak and 500 kHz x4 swings 0.26 V peak to peak at tt, and with x3 and x4 held by ideal
 sources the input side loses only 1.5 % there (scratch decks at tt, not kept). gain_1m is a
 stretch row, and in the run shown it is missed at every corner.
 
@@ -324,7 +334,7 @@ stretch row, and in the run shown it is missed at every corner.
 
    outp and outn of an instance enabled at a rising zero crossing of a 100 mVpeak carrier,
    against those of a reference instance started at its operating point, at tt. Drawn by
-   doc/curves.py from the record wakeup_0.txt of the CI run of commit 06d1459.
+   doc/curves.py from the record wakeup_0.txt of the CI run of commit e886ea7.
 
 Trim procedure
 --------------
@@ -372,16 +382,16 @@ after a 100 us supply ramp over that of an instance started at its operating poi
 
 .. begin rows wakeup wakeup_fast startup supply_current powerdown_current
 
-From the CI run of commit 06d1459, written by doc/datasheet_table.py.
+From the CI run of commit e886ea7, written by doc/datasheet_table.py.
 
 =================  =====================  =====  =======  ======  =====================
 Row                Limit                  tt     ss_cold  ff_hot  View
 =================  =====================  =====  =======  ======  =====================
-wakeup             at most 2 us           1.181  1.729    0.9422  extracted output_pair
-wakeup_fast        at most 1 us, stretch  1.181  1.729    0.9422  extracted output_pair
+wakeup             at most 2 us           1.205  1.765    0.9711  extracted output_pair
+wakeup_fast        at most 1 us, stretch  1.205  1.765    0.9711  extracted output_pair
 startup            0.95 to 1.05           1      1        1       extracted output_pair
-supply_current     at most 500 uA         211.3                   extracted output_pair
-powerdown_current  at most 500 nA                         44.42   extracted output_pair
+supply_current     at most 500 uA         215                     extracted output_pair
+powerdown_current  at most 500 nA                         57.03   extracted output_pair
 =================  =====================  =====  =======  ======  =====================
 
 .. end rows
@@ -472,17 +482,17 @@ the model and the transistors alike. The long-record rows judge the model agains
 
 .. begin rows model_agreement model_500k model_wakeup long_gain long_mean_10mv
 
-From the CI run of commit 06d1459, written by doc/datasheet_table.py.
+From the CI run of commit e886ea7, written by doc/datasheet_table.py.
 
-===============  =================  =======  =======  ======  =====
-Row              Limit              tt       ss_cold  ff_hot  View
-===============  =================  =======  =======  ======  =====
-model_agreement  at most 1 pp       0.001    0.0134   0.0047  model
-model_500k       at most 1.5 pp     0.166    0.1249   0.153   model
-model_wakeup     at most 0.3 us     0.1587   0.1884   0.0929  model
-long_gain        +/-2 %             -0.1149  -0.2982  -0.226  model
-long_mean_10mv   5.866 to 6.866 mV  6.104    5.973    6.142   model
-===============  =================  =======  =======  ======  =====
+===============  =================  =======  =======  =======  =====
+Row              Limit              tt       ss_cold  ff_hot   View
+===============  =================  =======  =======  =======  =====
+model_agreement  at most 1 pp       0.0014   0.01     0.0033   model
+model_500k       at most 1.5 pp     0.1495   0.0969   0.0684   model
+model_wakeup     at most 0.3 us     0.1291   0.1834   0.118    model
+long_gain        +/-2 %             -0.1038  -0.2708  -0.2281  model
+long_mean_10mv   5.866 to 6.866 mV  6.106    5.972    6.145    model
+===============  =================  =======  =======  =======  =====
 
 .. end rows
 
@@ -510,7 +520,10 @@ differ by 1 mV, not that swing.
 Open items
 ----------
 
-No row is open. signoff/pending is empty, and every binding row of the specification and every
-row of the project is met at every corner in the run named above the tables. The two stretch rows,
-which gate nothing, are missed: gain_1m (gain error at 1 MHz) and wakeup_fast (wake-up within
-1 us), whose figures are in the tables.
+Every binding row of the specification and every row of the project is met at every corner in the
+run named above the tables. One case inside the operating conditions fails. At fast transistors
+with high resistors and capacitors, 85 C and 1.62 V, the gain error of outp at 500 kHz is -5.09 %
+against the specification's 5 % (make crossings on commit a48fd50), and the case stands as
+crossing_gain_500k in signoff/pending. The two stretch rows, which gate nothing, are missed:
+gain_1m (gain error at 1 MHz) and wakeup_fast (wake-up within 1 us), whose figures are in the
+tables.

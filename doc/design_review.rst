@@ -482,3 +482,23 @@ against the plan's 0.5 uA or less, because at 0.5 uA the follower's loop gain at
 for the 10 mV mean at ff_hot. The plan's reason for the bound, the idle copies' shunt current into
 a diode node, is held by headroom_shunt (10 nA). This size was not reviewed again. The diode
 levels, the wells of D1 and D4 on vst and their size of W/L = 48 were reviewed as above.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - gain_500k read -5.49 % at fast transistors, 85 C and 1.62 V, which no locked corner
+       reaches.
+     - major
+     - The sourcing conveyors' tail doubled with their compensation, wider Z copies, shorter
+       cascode diodes.
+     - gain_500k_ends, gain_500k_outn_ends

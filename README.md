@@ -93,101 +93,108 @@ ip/trim_code.spice, which every bench includes. The current code is 8.
 
 ## Results
 
-The figures below come from the CI run of commit 06d1459, titled "Crossings rerun with the paired
-trim steps, every row met at every crossing; pending list empty" (`.ci/run` on a clean clone with an empty HOME and the shared limits beside it, 2026-12-25), and were taken from
-spec/values.csv of each configuration by doc/results_table.py, which wrote the table. "extracted
-output_pair" means the output pair extracted from its layout (wire capacitance only, fingers
-merged) with the other three blocks as schematics; signoff words those rows "on the schematic" in
-its log, because three blocks have no layout. "model" rows are printed by the model bench: the
-agreement rows compare the Verilog-A model with the macro in the same decks, and long_gain and
-long_mean_10mv judge the model's 20-window record against 2/pi. The two output_pair rows are the
-drawn block alone, from signoff/output_pair.toml. Every row runs at trim code 8. Mismatch rows use
-30 fixed-seed samples at tt; "min to max" is the worst sample either way. The project's own rows
+The figures below come from the CI run of commit e886ea7, whose circuit and layout are those of
+a48fd50 (`.ci/run` on a clean clone with an empty HOME and the shared limits beside it,
+2026-12-26), and were taken from spec/values.csv of each configuration by doc/results_table.py,
+which wrote the table. "extracted output_pair" means the output pair extracted from its layout
+(wire capacitance only, fingers merged) with the other three blocks as schematics; signoff words
+those rows "on the schematic" in its log, because three blocks have no layout. "model" rows are
+printed by the model bench: the agreement rows compare the Verilog-A model with the macro in the
+same decks, and long_gain and long_mean_10mv judge the model's 20-window record against 2/pi. The
+two output_pair rows are the drawn block alone, from signoff/output_pair.toml. Every row runs at
+trim code 8. Mismatch rows use 30 fixed-seed samples at tt; "min to max" is the worst sample either
+way. gain_500k_ends and gain_500k_outn_ends run at 1.62 and 1.98 V and at -40 and 85 C on each
+corner, and show their lowest and highest figure with its operating point. The project's own rows
 follow the specification's rows, and figures are in each row's unit. doc/datasheet.rst gives the
 same figures as one table a corner.
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain_100k | +/-2 % | extracted output_pair | -0.1182 | -0.2874 | -0.2341 |
-| gain_100k_trimmed_mismatch | +/-2 % | extracted output_pair | -0.4971 to 0.4951 (30 samples) |  |  |
-| gain_500k | +/-5 % | extracted output_pair | -3.201 | -3.126 | -3.334 |
-| mean_10mv | 5.866 to 6.866 mV | extracted output_pair | 6.101 | 5.962 | 6.139 |
-| offset_mismatch | at most 4 mV | extracted output_pair | sigma 2.399 (sigma of 30 samples) |  |  |
-| wakeup | at most 2 us | extracted output_pair | 1.181 | 1.729 | 0.9422 |
+| gain_100k | +/-2 % | extracted output_pair | -0.099 | -0.2577 | -0.2166 |
+| gain_100k_trimmed_mismatch | +/-2 % | extracted output_pair | -0.4988 to 0.4917 (30 samples) |  |  |
+| gain_500k | +/-5 % | extracted output_pair | -1.958 | -1.819 | -2.212 |
+| mean_10mv | 5.866 to 6.866 mV | extracted output_pair | 6.104 | 5.963 | 6.143 |
+| offset_mismatch | at most 4 mV | extracted output_pair | sigma 2.343 (sigma of 30 samples) |  |  |
+| wakeup | at most 2 us | extracted output_pair | 1.205 | 1.765 | 0.9711 |
 | startup | 0.95 to 1.05 | extracted output_pair | 1 | 1 | 1 |
-| supply_current | at most 500 uA | extracted output_pair | 211.3 |  |  |
-| powerdown_current | at most 500 nA | extracted output_pair |  |  | 44.42 |
-| fullwave_tt | at most 2 % | extracted output_pair | 0.1585 |  |  |
-| fullwave | at most 2 % | extracted output_pair | 0.1585 | 0.6675 | 0.5148 |
+| supply_current | at most 500 uA | extracted output_pair | 215 |  |  |
+| powerdown_current | at most 500 nA | extracted output_pair |  |  | 57.03 |
+| fullwave_tt | at most 2 % | extracted output_pair | 0.1364 |  |  |
+| fullwave | at most 2 % | extracted output_pair | 0.1364 | 0.7013 | 0.4937 |
 | stability_input | at least 45 deg | extracted output_pair | 49.35 | 50.65 | 49.2 |
-| stability_output | at least 45 deg | extracted output_pair | 72.6 | 77.19 | 59.88 |
-| model_agreement | at most 1 pp | model | 0.001 | 0.0134 | 0.0047 |
-| gain_1m | +/-5 %, stretch | extracted output_pair | -23.92 | -24.26 | -23.67 |
-| wakeup_fast | at most 1 us, stretch | extracted output_pair | 1.181 | 1.729 | 0.9422 |
-| gain_100k_outn | +/-2 % | extracted output_pair | -0.0895 | -0.2104 | -0.2265 |
-| gain_100k_outn_trimmed_mismatch | +/-2 % | extracted output_pair | -1.5 to 1.277 (30 samples) |  |  |
-| stability_vst | at least 45 deg | extracted output_pair | 70.91 | 74.43 | 67.82 |
-| headroom_z_input_n | at least 0 mV | extracted output_pair | 57.95 | 29.54 | 78.19 |
+| stability_output | at least 45 deg | extracted output_pair | 72.48 | 72.84 | 60.32 |
+| model_agreement | at most 1 pp | model | 0.0014 | 0.01 | 0.0033 |
+| gain_1m | +/-5 %, stretch | extracted output_pair | -16.05 | -16.72 | -15.77 |
+| wakeup_fast | at most 1 us, stretch | extracted output_pair | 1.205 | 1.765 | 0.9711 |
+| gain_500k_ends | +/-5 % | extracted output_pair | -3.078 (temp=85 vdd=1.62) to -0.9867 (temp=-40 vdd=1.98) | -2.888 (temp=85 vdd=1.62) to -0.7454 (temp=-40 vdd=1.98) | -3.416 (temp=85 vdd=1.62) to -1.151 (temp=-40 vdd=1.98) |
+| gain_500k_outn_ends | +/-5 % | extracted output_pair | -2.601 (temp=85 vdd=1.62) to -0.9239 (temp=-40 vdd=1.98) | -2.476 (temp=85 vdd=1.62) to -0.6753 (temp=-40 vdd=1.98) | -2.802 (temp=85 vdd=1.62) to -1.097 (temp=-40 vdd=1.98) |
+| gain_100k_outn | +/-2 % | extracted output_pair | -0.0712 | -0.1847 | -0.2092 |
+| gain_100k_outn_trimmed_mismatch | +/-2 % | extracted output_pair | -1.452 to 1.203 (30 samples) |  |  |
+| stability_vst | at least 45 deg | extracted output_pair | 70.91 | 74.43 | 67.81 |
+| headroom_z_input_n | at least 0 mV | extracted output_pair | 61.21 | 32.65 | 81.82 |
 | headroom_z_input_p | at least 0 mV | extracted output_pair | 325.1 | 25.93 | 575.2 |
-| headroom_z_output_n | at least 0 mV | extracted output_pair | 76.81 | 57.24 | 100.4 |
-| headroom_z_output_p | at least 0 mV | extracted output_pair | 132.6 | 33.69 | 241.1 |
-| headroom_tails | at least 0 mV | extracted output_pair | 74.6 | 26.71 | 111.1 |
+| headroom_z_output_n | at least 0 mV | extracted output_pair | 76.78 | 57.2 | 100.3 |
+| headroom_z_output_p | at least 0 mV | extracted output_pair | 141.6 | 45.12 | 253.5 |
+| headroom_tails | at least 0 mV | extracted output_pair | 63.33 | 25.69 | 92.58 |
 | headroom_input_drains | at least 0 mV | extracted output_pair | 326 | 67.22 | 570.6 |
-| headroom_vst | at least 0 mV | extracted output_pair | 25.91 | 25.78 | 25.86 |
-| headroom_stack | at least 0 mV | extracted output_pair | 632.1 | 68.27 | 949.7 |
+| headroom_vst | at least 0 mV | extracted output_pair | 25.92 | 25.7 | 25.86 |
+| headroom_stack | at least 0 mV | extracted output_pair | 632.2 | 68.27 | 949.7 |
 | headroom_junction | at most 15 nA | extracted output_pair | 0.0215 | 0.0023 | 0.2341 |
-| headroom_junction_hot | at most 15 nA | extracted output_pair | 0.3716 (temp=85) | 1.079 (temp=85) |  |
+| headroom_junction_hot | at most 15 nA | extracted output_pair | 0.3715 (temp=85) | 1.079 (temp=85) |  |
 | headroom_shunt | at most 10 nA | extracted output_pair | 0.0515 | 0.0009 | 1.118 |
 | headroom_trim_path | at most 10 kOhm | extracted output_pair | 2.161 | 7.422 | 0.7793 |
 | stability_input_port | at least 45 deg | extracted output_pair | 58.32 | 63.24 | 52.33 |
-| stability_output_drawn | at least 45 deg | extracted output_pair | 72.12 | 77.08 | 61.61 |
-| trim_steps | at most 0.25 % | extracted output_pair | 0.0035 | 0.037 | 0.0108 |
-| model_500k | at most 1.5 pp | model | 0.166 | 0.1249 | 0.153 |
-| model_wakeup | at most 0.3 us | model | 0.1587 | 0.1884 | 0.0929 |
-| long_gain | +/-2 % | model | -0.1149 | -0.2982 | -0.226 |
-| long_mean_10mv | 5.866 to 6.866 mV | model | 6.104 | 5.973 | 6.142 |
-| output_pair_gain | +/-2 % | extracted | -0.2251 | -0.2365 | -0.221 |
-| output_pair_halves | at most 2 % | extracted | 0.0819 | 0.1179 | 0.0515 |
+| stability_output_drawn | at least 45 deg | extracted output_pair | 72.09 | 61.34 | 61.71 |
+| trim_steps | at most 0.25 % | extracted output_pair | 0.0034 | 0.0371 | 0.0103 |
+| model_500k | at most 1.5 pp | model | 0.1495 | 0.0969 | 0.0684 |
+| model_wakeup | at most 0.3 us | model | 0.1291 | 0.1834 | 0.118 |
+| long_gain | +/-2 % | model | -0.1038 | -0.2708 | -0.2281 |
+| long_mean_10mv | 5.866 to 6.866 mV | model | 6.106 | 5.972 | 6.145 |
+| output_pair_gain | +/-2 % | extracted | -0.2238 | -0.2309 | -0.2204 |
+| output_pair_halves | at most 2 % | extracted | 0.0567 | 0.0964 | 0.0297 |
 
-That run took 10 min 5 s in all on 8 cores. It ended in SIGNOFF PASS for
-signoff/output_pair.toml (DRC, LVS, the extraction, its rows and its planted layout fault, caught
-by LVS; wall time 41 s) and in SIGNOFF PASS for signoff/rectifier.toml (wall time 519 s), with
-both planted circuit faults caught: narrow_input_z_copy by fullwave_tt (13.5 % at tt), and
-short_r2_string, one unit of R2 left out, by long_gain (16.3 to 16.5 % at the three corners),
-although the fitted model follows the slip and its agreement rows cannot see it.
+That run took 22 min 2 s in all on 8 cores. It ended in SIGNOFF PASS for signoff/output_pair.toml
+(DRC, LVS, the extraction, its rows and its planted layout fault, caught by LVS; wall time 57 s)
+and in SIGNOFF PASS for signoff/rectifier.toml (wall time 1205 s), with both planted circuit faults
+caught: narrow_input_z_copy by fullwave_tt (13.6 % at tt), and short_r2_string, one unit of R2 left
+out, by long_gain (16.3 to 16.5 % at the three corners), although the fitted model follows the slip
+and its agreement rows cannot see it. Of the rectifier's run, the wakeup bench takes the longest, 7
+min 28 s at tt alone (`signoff sim`).
 
-`signoff run --release` was run once on each configuration outside CI, on commit da4f83c (the
-commit of this table, whose code is that of 06d1459), with build/ made by `make layout extracted
-model`. Both ended in SIGNOFF PASS with the release bars: signoff/output_pair.toml in 35 s and
-signoff/rectifier.toml in 8 min 38 s, with both circuit faults caught and nothing open.
+`signoff run --release` was not run on this circuit, because crossing_gain_500k stands in
+signoff/pending.
 
-`make long` on commit 1fd56de fitted the model at each corner and ran it over 1000 duty cycles of
-50 us with the carrier switched by en and stepped from 10 to 150 mVpeak (model/long_records.csv,
-every window, made by the model). The worst gain error between windows of 50 mVpeak and more was
--0.30, -0.37 and -0.42 % at tt, ss_cold and ff_hot, and every 10 mVpeak window's mean lay at
-6.10, 5.97 and 6.14 mV, against the specification's 2 % and 6.37 mV within 0.5 mV.
+`make long` on commit a2a3708, whose circuit is that of a48fd50, fitted the model at each corner
+and ran it over 1000 duty cycles of 50 us with the carrier switched by en and stepped from 10 to
+150 mVpeak (model/long_records.csv, every window, made by the model). The worst gain error between
+windows of 50 mVpeak and more was -0.30, -0.50 and -0.42 % at tt, ss_cold and ff_hot, and every 10
+mVpeak window's mean lay at 6.10, 5.97 and 6.14 mV, against the specification's 2 % and 6.37 mV
+within 0.5 mV.
 
-The figures to note against the plan's budgets: gain_500k is -3.1 to -3.3 % against a budget of
-3 %, and the stretch row gain_1m about -24 %. In signoff runs on the schematic before and after
-the output conveyors' devices were lengthened, with their larger compensation, gain_500k at
-ff_hot went from -2.1 % to -3.1 % and gain_1m from -9.5 % to -22.9 %. Wake-up takes 1.73 us at
-ss_cold against 2 us. The stability_output margins are open loops on schematic copies of the
-output conveyors with the extracted wiring loads; stability_output_drawn opens the same four loops
-inside the extracted netlist, at the gates of their inverting inputs, and reads at least 61.6 deg
-at ff_hot.
+The figures to note against the plan's budgets: gain_500k is -1.8 to -2.2 % against a budget of 3
+%, and at the ends of the supply and temperature ranges it falls to -3.4 % at fast transistors, 85
+C and 1.62 V (gain_500k_ends), where the sourcing Z copies into R5 have the least room (Design
+failures, "Gain at 500 kHz at low supply"). The stretch row gain_1m is about -16 %. Wake-up takes
+1.77 us at ss_cold against 2 us. The stability_output margins are open loops on schematic copies of
+the output conveyors with the extracted wiring loads; stability_output_drawn opens the same four
+loops inside the extracted netlist, at the gates of their inverting inputs, and reads at least 61.3
+deg, at ss_cold.
 
 D1's source-well junction current at the 15 uA peak is at most 1.08 nA (ss_cold at 85 C). In
 silicon the n-well is the base of a vertical PNP that takes part of that current to the
 substrate, and the simulation returns all of it to the well. Were all of it lost, the positive
 half would lose under 0.01 % of its peak, so it costs no measurable gain error.
 
-The shortest bench of each block was also run outside CI at the crossings of the specification's
-ranges (slow and cold, fast and hot at 1.62 V, slow and hot, and slow transistors against fast
-resistors and back) by `make crossings`, which writes crossings/results.rst with the commit that
-it ran on (1fd56de). Every row was met at every crossing. trim_steps, which read 0.330 % at slow
-transistors with low resistors before each step became two parallel units (Design failures,
-"Trim steps drifting over the resistor corners"), reads 0.116 % there. signoff/pending is empty:
-no row is open.
+The shortest bench of each block and the 500 kHz gain bench were also run outside CI at the
+crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, slow and hot, and
+slow transistors against fast resistors and back) by `make crossings`, which writes
+crossings/results.rst with the commit that it ran on (a48fd50). At the passives crossings the rows
+with operating points also ran at both ends of the supply and temperature ranges. Every row was met
+at every crossing except gain_500k_ends at fast transistors with high resistors and capacitors, 85
+C and 1.62 V, where outp reads -5.09 % (outn -4.73 %), and that case stands in signoff/pending as
+crossing_gain_500k. trim_steps, which read 0.330 % at slow transistors with low resistors before
+each step became two parallel units (Design failures, "Trim steps drifting over the resistor
+corners"), reads 0.116 % there.
 
 ## Use
 
