@@ -449,9 +449,9 @@ tail doubled alone gave -3.61 % but left the sourcing loops at 15 uA with 28 deg
 because the resistor's shelf rose above unity with the first stage's transconductance. Half the
 Miller capacitance at the old tail gave -5.40 %, so the tail current, not the crossover, sets the
 loss. With the tail doubled, a third less quiescent current gained 0.1 points and cut the idle
-loop to 41.7 deg at ff_hot, and a tripled tail gave no more than a doubled one. A diode of
-L = 3 um gave -3.00 % but left the pfet Z copies 0.09 mV under their knee at ss_cold
-(headroom_z_output_p).
+loop to 41.7 deg at ff_hot, and a tripled tail gave no more than a doubled one. With every new
+size but a diode of L = 3 um the case read -3.00 %, but the pfet Z copies fell 0.09 mV under
+their knee at ss_cold (headroom_z_output_p).
 
 At the crossing of fast transistors with high resistors and capacitors, 85 C and 1.62 V, outp
 still reads -5.09 % and outn -4.73 % (-7.34 % and -6.62 % before). At 1.98 V that crossing reads
