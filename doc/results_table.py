@@ -56,12 +56,14 @@ def number(value):
     return f"{float(value):.4g}"
 
 
-def point(where):
-    """The operating point of a value ("temp=85 vdd=1.62"), or None for a mismatch sample."""
+def settings(where):
+    """The NAME=VALUE words of a value's place after its corner, as "temp=85 vdd=1.62"."""
+    return " ".join(word for word in where.replace(",", " ").split()[1:] if "=" in word)
+
+
+def is_sample(where):
     words = where.replace(",", " ").split()[1:]
-    if "sample" in words or any(word.startswith("seed=") for word in words):
-        return None
-    return " ".join(word for word in words if "=" in word)
+    return "sample" in words or any(word.startswith("seed=") for word in words)
 
 
 def figures(path):
@@ -85,22 +87,20 @@ def figures(path):
         for corner, values in corners.items():
             numbers = [value for value, _, _ in values]
             where = values[0][1]
-            points = [point(where) for _, where, _ in values]
+            places = [place for _, place, _ in values]
             if "sigma of" in where:
                 cell = f"sigma {number(numbers[0])} ({where.split(', ', 1)[1]})"
-            elif len(values) > 1 and all(found is None for found in points):
+            elif len(values) > 1 and all(is_sample(place) for place in places):
                 cell = f"{number(min(numbers))} to {number(max(numbers))} ({len(values)} samples)"
             elif len(values) > 1:
-                if not all(points) or len(set(points)) != len(points):
+                points = [settings(place) for place in places]
+                if any(map(is_sample, places)) or not all(points) or len(set(points)) != len(points):
                     raise ValueError(f"{path}: row {row} has several values at {corner} that are "
                                      "neither samples nor distinct operating points")
                 low, high = min(values), max(values)
-                cell = f"{number(low[0])} ({point(low[1])}) to {number(high[0])} ({point(high[1])})"
+                cell = f"{number(low[0])} ({settings(low[1])}) to {number(high[0])} ({settings(high[1])})"
             else:
-                cell = number(numbers[0])
-                extra = [word for word in where.replace(",", " ").split()[1:] if "=" in word]
-                if extra:
-                    cell += f" ({' '.join(extra)})"
+                cell = number(numbers[0]) + (f" ({settings(where)})" if settings(where) else "")
             text.setdefault(row, {})[corner] = cell
     return text
 
